@@ -1,0 +1,122 @@
+# -----------------------------------------------------------------------------
+# pattern.py    access sequences of the macro benches
+# -----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+WORDS = 16
+BITS = 16
+CHECKER = 0x5555
+MASK = (1 << BITS) - 1
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str                 # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0
+
+
+@dataclass
+class Sequence:
+    name: str
+    period_ns: float
+    cycles: list
+    first_edge_ns: float
+    sleep_fall_ns: float
+    sleep_rise_ns: float = None         # enters sleep before cycle sleep_after
+    sleep_after: int = None             # index of the first cycle after wake
+    sleep_end_ns: float = None
+    edge_ns: float = 0.1
+    tmax_ns: float = 0.1
+    notes: dict = field(default_factory=dict)
+
+    def edge(self, index):
+        """Rising clock edge of cycle index, in ns."""
+        time = self.first_edge_ns + index * self.period_ns
+        if self.sleep_after is not None and index >= self.sleep_after:
+            time += self.sleep_gap_ns
+        return time
+
+    @property
+    def sleep_gap_ns(self):
+        if self.sleep_after is None:
+            return 0.0
+        return self.sleep_end_ns - self.sleep_rise_ns
+
+    @property
+    def stop_ns(self):
+        return self.edge(len(self.cycles) - 1) + self.period_ns
+
+    def expected_reads(self):
+        """(cycle index, address, word) of every read, from the words last written."""
+        memory = {}
+        reads = []
+        for index, cycle in enumerate(self.cycles):
+            if cycle.op == "write":
+                memory[cycle.address] = cycle.data
+            elif cycle.op == "read":
+                reads.append((index, cycle.address, memory.get(cycle.address)))
+        return reads
+
+
+def checkerboard(address, inverse=False):
+    word = CHECKER if address % 2 == 0 else CHECKER ^ MASK
+    return word ^ MASK if inverse else word
+
+
+def checkerboard_cycles():
+    cycles = []
+    for inverse in (False, True):
+        cycles += [Cycle("write", a, checkerboard(a, inverse)) for a in range(WORDS)]
+        cycles += [Cycle("read", a) for a in range(WORDS)]
+    return cycles
+
+
+def column_zeros_word(address):
+    """Word a of the data that leaves column j holding j zeros."""
+    return sum(1 << j for j in range(BITS) if address >= j)
+
+
+def pattern_fast():
+    return Sequence("pattern_fast", 10.0, checkerboard_cycles(), first_edge_ns=30.0,
+                    sleep_fall_ns=12.0, tmax_ns=0.1)
+
+
+def pattern_lp():
+    return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=100.0,
+                    sleep_fall_ns=12.0, tmax_ns=0.5)
+
+
+def access():
+    cycles = [Cycle("write", 5, MASK), Cycle("write", 10, 0),
+              Cycle("read", 5), Cycle("read", 10), Cycle("read", 5), Cycle("idle")]
+    return Sequence("access", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
+                    tmax_ns=0.05)
+
+
+def power():
+    cycles = [Cycle("write", 3, CHECKER), Cycle("read", 3)] * 2
+    for a in range(6):
+        cycles += [Cycle("write", a, checkerboard(a, a % 2 == 1)), Cycle("read", a)]
+    return Sequence("power", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
+                    tmax_ns=0.1, notes={"measure_from_cycle": 4})
+
+
+def wake():
+    cycles = [Cycle("write", a, column_zeros_word(a)) for a in range(WORDS)]
+    cycles += [Cycle("read", a) for a in range(WORDS)]
+    last_write = 30.0 + (WORDS - 1) * 10.0
+    return Sequence("wake", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
+                    sleep_rise_ns=last_write + 15.0, sleep_after=WORDS,
+                    sleep_end_ns=last_write + 15.0 + 300.0, tmax_ns=0.1)
+
+
+def sleep():
+    cycles = [Cycle("write", a, column_zeros_word(a)) for a in range(WORDS)]
+    last_write = 30.0 + (WORDS - 1) * 10.0
+    return Sequence("sleep", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
+                    sleep_rise_ns=last_write + 15.0, tmax_ns=0.1,
+                    notes={"sleep_ns": 2000.0, "sleep_tmax_ns": 5.0})
+
+
+SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep())}

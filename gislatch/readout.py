@@ -1,0 +1,264 @@
+# -----------------------------------------------------------------------------
+# readout.py    figures of the macro benches from their waveforms
+# -----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gislatch.pattern import BITS, SEQUENCES
+from gislatch.sweep import SweepError, run_dir
+
+NS = 1e-9
+
+
+def read_waves(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, time in s."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: waveform file missing")
+    with path.open() as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise SweepError(f"{path}: expected a header starting with time")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise SweepError(f"{path}: no column {', '.join(missing)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SweepError(f"{path}: unparsed line ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise SweepError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"{len(header)} columns expected")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise SweepError(f"{path}: non-finite values or time not rising")
+    waves = {name: data[:, header.index(name)] for name in names}
+    waves["time"] = data[:, 0]
+    return waves
+
+
+def crossings(time, value, level, rising=None):
+    """Interpolated times where value crosses level."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, start, stop=np.inf):
+    inside = times[(times >= start) & (times < stop)]
+    return float(inside[0]) if len(inside) else None
+
+
+def word_at(waves, time, vdd):
+    word = 0
+    for bit in range(BITS):
+        if np.interp(time, waves["time"], waves[f"v(dout{bit})"]) > vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def supply_level(waves, start):
+    keep = waves["time"] >= start
+    return float(np.median(waves["v(vdd)"][keep]))
+
+
+def clock_edge(waves, sequence, index, vdd):
+    """Measured 50% rise of the clock pin at the edge of cycle index."""
+    nominal = sequence.edge(index) * NS
+    rises = crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=True)
+    edge = first_after(rises, nominal - 1 * NS, nominal + 2 * NS)
+    if edge is None:
+        raise SweepError(f"no clock edge near {sequence.edge(index):g} ns")
+    return edge
+
+
+def read_checks(waves, sequence, vdd):
+    """Bit errors, and per read the word, its access time and the toggling bits."""
+    period = sequence.period_ns * NS
+    errors = 0
+    results = []
+    for index, address, expected in sequence.expected_reads():
+        edge = clock_edge(waves, sequence, index, vdd)
+        sample = edge + 0.9 * period
+        before = word_at(waves, edge - 0.05 * period, vdd)
+        word = word_at(waves, sample, vdd)
+        wrong = bin((word ^ expected) & ((1 << BITS) - 1)).count("1") if expected is not None \
+            else BITS
+        errors += wrong
+        toggled = before ^ expected if expected is not None else 0
+        access = None
+        for bit in range(BITS):
+            if not (toggled >> bit) & 1:
+                continue
+            found = first_after(crossings(waves["time"], waves[f"v(dout{bit})"], vdd / 2),
+                                edge, sample)
+            if found is None:
+                access = np.inf
+                break
+            access = max(access or 0.0, found - edge)
+        results.append({"index": index, "address": address, "word": word,
+                        "expected": expected, "wrong": wrong, "toggled": toggled,
+                        "edge": edge, "access": access})
+    return errors, results
+
+
+def access_time_ns(results):
+    measured = [r["access"] for r in results if r["access"] is not None]
+    if not measured:
+        raise SweepError("no read toggled a bit, so no access time can be taken")
+    return max(measured) / NS
+
+
+def edge_faults(waves, sequence, vdd):
+    """(bit, cycle) pairs whose DOUT edge count is not the one a read allows."""
+    faults = 0
+    expected_reads = {index: word for index, _, word in sequence.expected_reads()}
+    previous = None
+    for index, cycle in enumerate(sequence.cycles):
+        start = clock_edge(waves, sequence, index, vdd)
+        stop = start + sequence.period_ns * NS
+        if index == len(sequence.cycles) - 1:
+            stop = waves["time"][-1]
+        for bit in range(BITS):
+            count = len([t for t in crossings(waves["time"], waves[f"v(dout{bit})"], vdd / 2)
+                         if start <= t < stop])
+            if cycle.op == "read" and previous is not None:
+                allowed = ((previous ^ expected_reads[index]) >> bit) & 1
+            elif cycle.op == "read":
+                allowed = None
+            else:
+                allowed = 0
+            if allowed is not None and count != allowed:
+                faults += 1
+        if cycle.op == "read":
+            previous = expected_reads[index]
+    return faults
+
+
+def average(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise SweepError("too few points in the averaging window")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def pattern(name, waves):
+    sequence = SEQUENCES[name]
+    vdd = supply_level(waves, sequence.first_edge_ns * NS)
+    errors, results = read_checks(waves, sequence, vdd)
+    return {"errors": errors, "t_access_ns": access_time_ns(results), "vdd_v": vdd}
+
+
+def access(waves):
+    sequence = SEQUENCES["access"]
+    vdd = supply_level(waves, sequence.first_edge_ns * NS)
+    errors, results = read_checks(waves, sequence, vdd)
+    figures = {"errors": errors, "t_access_ns": access_time_ns(results),
+               "dout_edge_faults": edge_faults(waves, sequence, vdd)}
+
+    # each step of the read of 0 from word 10, from the clock pin
+    read0 = next(r for r in results if r["address"] == 10)
+    edge = read0["edge"]
+    steps = [("gclk", "v(xm.gclk)", True), ("wlr", "v(xm.wlr)", True),
+             ("wl", "v(xm.wl10)", True), ("bl", "v(xm.bl0)", False),
+             ("rbl", "v(xm.rbl)", False), ("rep", "v(xm.rep)", True),
+             ("le", "v(xm.le)", True), ("q", "v(xm.q0)", False), ("dout", "v(dout0)", False)]
+    for label, column, rising in steps:
+        found = first_after(crossings(waves["time"], waves[column], vdd / 2, rising), edge,
+                            edge + sequence.period_ns * NS)
+        if found is None:
+            raise SweepError(f"step {label} never crossed vdd/2 in the read of word 10")
+        figures[f"t_{label}_ns"] = (found - edge) / NS
+    return figures
+
+
+def power(waves):
+    sequence = SEQUENCES["power"]
+    start = sequence.edge(sequence.notes["measure_from_cycle"]) * NS
+    stop = sequence.stop_ns * NS
+    time = waves["time"]
+    drawn = -waves["i(vsup)"] * waves["v(vdd)"] - waves["i(vwsup)"] * waves["v(vwwl)"]
+    vdd = supply_level(waves, start)
+    errors, _ = read_checks(waves, sequence, vdd)
+    return {"p_active_mw": average(time, drawn, start, stop) * 1e3, "errors": errors}
+
+
+def sleep(waves):
+    sequence = SEQUENCES["sleep"]
+    enter = sequence.sleep_rise_ns * NS
+    stop = waves["time"][-1]
+    window = stop - 0.2 * (stop - enter)
+    time = waves["time"]
+    i_vdd = -average(time, waves["i(vsup)"], window, stop)
+    i_vwwl = -average(time, waves["i(vwsup)"], window, stop)
+    keep = time >= window
+    slope = np.polyfit(time[keep], waves["v(xm.vdda)"][keep], 1)[0]
+    vdda = float(waves["v(xm.vdda)"][-1])
+    vddp = float(waves["v(xm.vddp)"][-1])
+    vdd = float(waves["v(vdd)"][-1])
+    figures = {"i_sleep_ua": (i_vdd + i_vwwl) * 1e6, "i_vdd_ua": i_vdd * 1e6,
+               "i_vwwl_ua": i_vwwl * 1e6, "vdda_v": vdda, "vdda_slope_mv_us": slope * 1e-3,
+               "vddp_v": vddp}
+    floating = 0
+    for bit in range(BITS):
+        level = float(waves[f"v(xm.bl{bit})"][-1])
+        figures[f"bl{bit}_v"] = level
+        if vddp > vdd / 2 and 0.2 < level < vdda - 0.2:
+            floating += 1
+    figures["bl_powered_midlevel"] = floating
+    return figures
+
+
+def wake(waves):
+    sequence = SEQUENCES["wake"]
+    vdd = supply_level(waves, sequence.first_edge_ns * NS)
+    errors, results = read_checks(waves, sequence, vdd)
+    falls = crossings(waves["time"], waves["v(sleep)"], vdd / 2, rising=False)
+    fall = first_after(falls, (sequence.sleep_end_ns - 1) * NS)
+    if fall is None:
+        raise SweepError("SLEEP never falls at the end of the sleep")
+    after = [r for r in results if r["index"] >= sequence.sleep_after]
+    first = next((r for r in after if r["wrong"] == 0), None)
+    if first is None:
+        raise SweepError("no read after wake is correct")
+    settled = first["edge"] + (first["access"] or 0.0)
+    vdda_at_wake = float(np.interp(fall, waves["time"], waves["v(xm.vdda)"]))
+    keep = (waves["time"] > fall - 50 * NS) & (waves["time"] < fall)
+    slope = np.polyfit(waves["time"][keep], waves["v(xm.vdda)"][keep], 1)[0]
+    return {"t_wake_ns": (settled - fall) / NS, "lost_bits": errors,
+            "vdda_at_wake_v": vdda_at_wake, "vdda_slope_mv_us": slope * 1e-3}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in SEQUENCES:
+        raise SweepError(f"usage: readout BENCH, with BENCH one of {', '.join(SEQUENCES)}")
+    name = argv[0]
+    columns = {
+        "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
+                   "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
+        "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
+        "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)"]
+        + [f"v(xm.bl{bit})" for bit in range(BITS)],
+        "wake": ["v(xm.vdda)"],
+    }.get(name, [])
+    names = ["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)] + columns
+    waves = read_waves(run_dir() / f"{name}_waves.txt", names)
+    if name.startswith("pattern"):
+        figures = pattern(name, waves)
+    else:
+        figures = {"access": access, "power": power, "sleep": sleep, "wake": wake}[name](waves)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except SweepError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        sys.exit(1)
