@@ -1,0 +1,102 @@
+==============================
+Gislatch design review record
+==============================
+
+1. Scope
+========
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only
+the specification and the plan. They worked concrete cases by hand from the kit's process
+specification, model cards and Liberty, and reported only faults that they could show. No circuit
+was simulated in the review. The fixes below are in the architecture, and each row names the bench
+or run that must show the fix. A run that has not been made yet is marked as not run.
+
+2. Findings
+===========
+
+The table lists each finding with its failing case, its severity, the fix and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DIN for the next word reaches a cell while its write wordline is still high, at fs_hot in
+       low-power mode after a written 1, so the word flips.
+     - high
+     - DIN is registered on the rising edge and held until the write driver is released. Release
+       and precharge are timed from the wordline fall.
+     - pattern_fast and pattern_lp, with DIN changing at the falling edge of CLK and carrying the
+       complement of the stored word during reads. The second run with DIN changing right after
+       the rising edge is not run yet.
+   * - R2
+     - The output latch opens in write cycles, and a read of 0 at ss_cold shows a 1 ns pulse on
+       DOUT while the bitline is still high.
+     - high
+     - The latch opens only in read cycles, at the trip of a replica column that reads 0 on a
+       bitline loaded to trip after the slowest data column, and closes before precharge.
+     - access, which counts DOUT edges per bit per cycle (dout_edge_faults), with writes between
+       the reads.
+   * - R3
+     - A fast-mode write of 1 at sf_cold and 1.08 V passes about 0.65 V to Q, and mismatch can erase
+       the margin to the INV1 trip.
+     - high
+     - T1 and INV1 are sized from a simulated threshold sweep (bench bitcell_vt). A wordline boost
+       is the fallback after three recorded sizing attempts.
+     - bitcell_vt at every corner (run), and the project row write_fast with 40 samples at ss_cold
+       and sf_cold.
+   * - R4
+     - With VDD at 1.32 V and VWWL at 1.08 V the read pull-ups have 0.24 V of drive and the write
+       pull-up conducts backwards. With VWWL still at 0 at power-up the read pull-up junctions are
+       forward-biased.
+     - high
+     - The n-wells of devices that see both rails sit on a well switch (the higher of VDD and
+       VWWL). Isolation holds the pull-ups off and the pull-downs on until both rails are up.
+     - rows bench at the supply pairings. The power-up bench in either rail order is not built yet.
+   * - R5
+     - Sleep current at ff_hot recomputed at 1.4 to 1.7 uA, above the 1 uA limit.
+     - high
+     - A second header without clamp collapses VDDP (sequencer, decoders, columns, sense) in sleep.
+       Only the array, the W/WB drivers and the wordline pull-downs stay on clamped VDDA. DOUT is
+       driven low from the always-on side, and the level shifters use long or stacked devices.
+     - sleep at ff_hot, which prints the current of VDD and VWWL, VDDA and its slope.
+   * - R6
+     - Floating bitlines bias powered sense inverters into conduction in sleep.
+     - high
+     - Columns and sense stages are on VDDP, which collapses in sleep.
+     - sleep, with column j holding j zeros. It prints every bitline and counts those between 0.2 V
+       and VDDA minus 0.2 V while VDDP is up (bl_powered_midlevel).
+   * - R7
+     - Level shifters at VDD 0.76 V and VWWL 1.32 V at sf_cold need Wn/Wp above 4.1, and no locked
+       corner pairs those extremes.
+     - high
+     - Shifters are sized at sf_cold with VDD 0.76 V and VWWL 1.32 V.
+     - level_shift at the four VDD and VWWL extremes at every corner.
+   * - R8
+     - SLEEP rising just after a write edge, or falling while CLK is high, makes a runt access.
+     - medium
+     - SLEEP changes only while CLK is low, at least one cycle after the last access. A latch-based
+       clock gate on VDD captures it and the clock is stopped low in sleep.
+     - The wake variants with SLEEP at 0.5, 1, 2 and 4 ns after a write edge are not built yet.
+   * - R9
+     - VDDA needs 50 to 100 us to settle in sleep at ss_cold, and an unsettled VDDA is the easy case.
+     - high
+     - Every transient sets TMAX. Sleep and wake benches print VDDA and its slope.
+     - sleep and wake print vdda_slope_mv_us. Starting from the settled state is not done yet.
+   * - R10
+     - The locked rows need 300 to 360 CPU minutes of simulation.
+     - medium
+     - TMAX in every deck, planted faults aimed at short benches.
+     - The CPU time of each run is printed by CI (tools/run_times.py) and recorded in the design
+       notes.
+   * - R11
+     - The read access budget left out the clock gate, the precharge-off margin and the level
+       shifter, and assumed a sense trip that ss_cold cannot reach.
+     - medium
+     - The budget was rebuilt from the slow Liberty, with a skewed sense trip near 0.55 VDD.
+     - access prints the crossing time of each step of a read of 0.
