@@ -8,7 +8,7 @@ xmpc  bl     pre_n  vddp   vddp  sg13_lv_pmos  w=0.60u  l=0.13u   ; 70 uA peak a
 
 * keeper, low-power mode only
 xmke  keep   mode   vddp   vddp  sg13_lv_pmos  w=0.15u  l=0.13u   ; off in fast mode
-xmkp  bl     sn     keep   vddp  sg13_lv_pmos  w=0.15u  l=1.0u    ; weak enough to lose to one read 0 at sf_cold
+xmkp  bl     sn     keep   vddp  sg13_lv_pmos  w=0.15u  l=2.0u    ; 0.7 uA at the trip, a tenth of a read 0 at sf_cold
 
 * write data and enable
 xmpd  din_n  din    vddp   vddp  sg13_lv_pmos  w=0.60u  l=0.13u

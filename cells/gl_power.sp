@@ -1,5 +1,95 @@
 * -----------------------------------------------------------------------------
 * gl_power.sp     headers, clamp, sleep control and outputs
 * -----------------------------------------------------------------------------
-.subckt gl_power clk sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 gclk iso iso_n vdda vddp vnw vdd vwwl vss
+
+* -----------------------------------------------------------------------------
+* Data output driver, forced low while iso_n is low
+* -----------------------------------------------------------------------------
+.subckt gl_dout q iso_n dout vdd vss
+xmpa  dout_n  q      vdd     vdd  sg13_lv_pmos  w=0.50u  l=0.13u
+xmpb  dout_n  iso_n  vdd     vdd  sg13_lv_pmos  w=0.50u  l=0.13u
+xmna  dout_n  q      stack   vss  sg13_lv_nmos  w=0.60u  l=0.13u
+xmnb  stack   iso_n  vss     vss  sg13_lv_nmos  w=0.60u  l=0.13u   ; off in sleep, so a collapsed q draws nothing
+xmpo  dout    dout_n vdd     vdd  sg13_lv_pmos  w=1.00u  l=0.20u   ; long to cut its sleep leakage fourfold
+xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u
+.ends gl_dout
+
+* -----------------------------------------------------------------------------
+* Power control
+* -----------------------------------------------------------------------------
+.subckt gl_power clk sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ gclk iso iso_n vdda vddp vnw vdd vwwl vss
+
+* clock inverter
+xmpc   clk_n    clk      vdd      vdd   sg13_lv_pmos  w=1.00u  l=0.13u
+xmnc   clk_n    clk      vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+
+* sleep latch, transparent while clk is low
+xmpi1  lat_p    sleep    vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u
+xmpi2  lat_n    clk      lat_p    vdd   sg13_lv_pmos  w=0.15u  l=0.20u
+xmni2  lat_n    clk_n    lat_s    vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmni1  lat_s    sleep    vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmpl   sleep_l  lat_n    vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.13u
+xmnl   sleep_l  lat_n    vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmpf1  fb_p     sleep_l  vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u
+xmpf2  lat_n    clk_n    fb_p     vdd   sg13_lv_pmos  w=0.15u  l=0.13u
+xmnf2  lat_n    clk      fb_n     vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmnf1  fb_n     sleep_l  vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
+
+* clock gate, sleep_l moves only while clk is low
+xmpg1  gclk_p   sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmpg2  gclk     clk_n    gclk_p   vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmng1  gclk     sleep_l  vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+xmng2  gclk     clk_n    vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+
+* isolation hold-off after wake
+xmpd1  delay1   sleep_l  vdd      vdd   sg13_lv_pmos  w=0.15u  l=1.00u   ; slow rise sets the hold-off while vddp ramps
+xmnd1  delay1   sleep_l  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmcd1  vss      delay1   vss      vss   sg13_lv_nmos  w=1.00u  l=1.00u   ; gate capacitor, no bias in sleep
+xmpd2  delay2   delay1   vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.13u
+xmnd2  delay2   delay1   vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
+
+* isolation drivers
+xmpn1  iso_p    sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmpn2  iso_n    delay2   iso_p    vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmnn1  iso_n    sleep_l  vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
+xmnn2  iso_n    delay2   vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
+xmpo   iso      iso_n    vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmno   iso      iso_n    vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
+
+* header gate drivers
+xmpr   sleep_n  sleep_l  vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.20u
+xmnr   sleep_n  sleep_l  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmpha  gate_a   sleep_n  vdd      vdd   sg13_lv_pmos  w=0.50u  l=0.13u
+xmnha  gate_a   sleep_n  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmphp  gate_p   sleep_n  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmnhp  gate_p   sleep_n  vss      vss   sg13_lv_nmos  w=3.00u  l=0.13u   ; turns header p on within 1 ns at ss_cold
+
+* headers and clamp
+xmha   vdda     gate_a   vdd      vdd   sg13_lv_pmos  w=40u    l=0.20u  ng=8    ; off current well below the array leakage
+xmhp   vddp     gate_p   vdd      vdd   sg13_lv_pmos  w=270u   l=0.40u  ng=54   ; 27 ohm at ss_cold, 5% drop at 2 mA
+xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+
+* well switch
+xmw1   vnw      vwwl     vdd      vnw   sg13_lv_pmos  w=2.00u  l=0.20u
+xmw2   vnw      vdd      vwwl     vnw   sg13_lv_pmos  w=2.00u  l=0.20u
+
+* data outputs
+xdo0   q0   iso_n  dout0   vdd  vss  gl_dout
+xdo1   q1   iso_n  dout1   vdd  vss  gl_dout
+xdo2   q2   iso_n  dout2   vdd  vss  gl_dout
+xdo3   q3   iso_n  dout3   vdd  vss  gl_dout
+xdo4   q4   iso_n  dout4   vdd  vss  gl_dout
+xdo5   q5   iso_n  dout5   vdd  vss  gl_dout
+xdo6   q6   iso_n  dout6   vdd  vss  gl_dout
+xdo7   q7   iso_n  dout7   vdd  vss  gl_dout
+xdo8   q8   iso_n  dout8   vdd  vss  gl_dout
+xdo9   q9   iso_n  dout9   vdd  vss  gl_dout
+xdo10  q10  iso_n  dout10  vdd  vss  gl_dout
+xdo11  q11  iso_n  dout11  vdd  vss  gl_dout
+xdo12  q12  iso_n  dout12  vdd  vss  gl_dout
+xdo13  q13  iso_n  dout13  vdd  vss  gl_dout
+xdo14  q14  iso_n  dout14  vdd  vss  gl_dout
+xdo15  q15  iso_n  dout15  vdd  vss  gl_dout
 .ends gl_power

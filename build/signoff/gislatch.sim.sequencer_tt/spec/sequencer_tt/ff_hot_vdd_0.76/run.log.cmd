@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gislatch.sim.sequencer_tt/spec/sequencer_tt/ff_hot_vdd_0.76 && stdbuf -oL ngspice -b /work/main/build/signoff/gislatch.sim.sequencer_tt/spec/sequencer_tt/ff_hot_vdd_0.76/run.sp

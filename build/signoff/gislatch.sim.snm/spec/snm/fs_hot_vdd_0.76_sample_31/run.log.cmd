@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gislatch.sim.snm/spec/snm/fs_hot_vdd_0.76_sample_31 && stdbuf -oL ngspice -b /work/main/build/signoff/gislatch.sim.snm/spec/snm/fs_hot_vdd_0.76_sample_31/run.sp

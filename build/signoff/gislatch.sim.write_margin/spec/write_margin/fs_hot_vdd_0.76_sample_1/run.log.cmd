@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/gislatch.sim.write_margin/spec/write_margin/fs_hot_vdd_0.76_sample_1 && stdbuf -oL ngspice -b /work/main/build/signoff/gislatch.sim.write_margin/spec/write_margin/fs_hot_vdd_0.76_sample_1/run.sp

@@ -1,1 +1,0 @@
-cd /work/main && bash -e -o pipefail -c 'python3 -m gislatch.write_margin'

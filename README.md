@@ -1,0 +1,45 @@
+# gislatch
+
+Gislatch is a 256-bit (16 words of 16 bits) single-ended 7T latch SRAM macro on IHP SG13G2 for the
+descriptor buffer of an Energy-Efficient Ethernet PHY. It has a fast mode (1.2 V, 100 MHz), a
+low-power mode (0.8 V, 10 MHz) and a retention sleep. The cell breaks its inverter loop with a
+transmission gate while it is written, so its access device can be weak and the read margin stays
+close to the hold margin.
+
+## Block diagram
+
+```
+ CLK EN WE ADDR DIN MODE SLEEP            VDD                 VWWL
+   |                     |                 |                    |
+ gl_sequencer (VDDP)   gl_power: sleep latch, clock gate, headers A and P, clamp,
+   |   |    |          isolation, DOUT drivers, well switch (VNW)
+ gl_rows  phases  ---> gl_array: 16 x 16 gl_bitcell and a gl_replica column
+   |                   gl_column x17 and gl_sense x17 ---> DOUT[15:0]
+```
+
+## Results
+
+The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
+and cparasitic wire loads), from `signoff sim` runs of the named bench. The macro benches have no
+passing run yet, and every open row is listed in signoff/pending.
+
+| Row | Bench | Corner | Figure | Limit | Source |
+|---|---|---|---|---|---|
+| Read SNM, 0.76 V, mean minus 3 sigma, 40 samples | snm | fs_hot (worst) | 93.6 mV | at least 80 mV | schematic |
+| Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 265 mV | at least 200 mV | schematic |
+| Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 422 mV | at least 200 mV | schematic |
+| Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
+
+## Use
+
+The project needs `signoff`, the sign-off tool installed on the design machines, together with
+ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS
+is signed off.
+
+Run the macro's pattern at the typical corner:
+
+    make pattern
+
+Run the tests (pytest, then the whole sign-off):
+
+    make test
