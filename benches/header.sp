@@ -107,7 +107,7 @@ xlkp_p  0       vddp_m  vddp_m  vddp_m  sg13_lv_pmos  w=60u   l=0.13u  ng=12
 vpulse  pulse_i  0  pwl(0 0  2021n 0  2021.1n {vh}  2023n {vh}  2023.1n 0)
 xbpulse pulse    pulse_i  vb  0  sg13g2_buf_8
 vmeasl  vddp_m   pull_r  0
-xrpull  pull_r   pull_d  0  rppd  w=4u  l=3.2u
+xrpull  pull_r   pull_d  0  rppd  w=2u  l=3.6u
 xmpull  pull_d   pulse   0  0  sg13_lv_nmos  w=40u  l=0.13u  ng=8
 
 .control
