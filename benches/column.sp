@@ -142,7 +142,7 @@ xl15  bll  0     vddal  0  vddal  vddl  0  gl_bitcell
 .ic v(xl15.q)=0  v(xl15.qf)=0  v(xl15.qb)={vlp}
 
 .control
-save v(blf) v(pre_nf) v(wd_enf) v(wl0f) v(snf) v(qf) v(xf0.q) v(vddf) v(vddaf)
+save i(vsupf) v(blf) v(pre_nf) v(wd_enf) v(wl0f) v(snf) v(qf) v(xf0.q) v(vddf) v(vddaf)
 save v(bll) v(wl1l) v(wl0l) v(snl) v(ql) v(vddl) v(vddal)
 tran 10p 310n 0 20p
 
@@ -159,8 +159,11 @@ let halfl  = vpl/2
 
 * precharge after a write of 0
 meas tran tpre trig v(pre_nf) val=$&half fall=1 td=10n targ v(blf) val=$&v95 rise=1 td=10n
-let t_precharge_ns = tpre*1e9
+meas tran ipre min i(vsupf) from=10.5n to=12n
+let t_precharge_ns      = tpre*1e9
+let i_precharge_peak_ua = -ipre*1e6
 echo "t_precharge_ns = $&t_precharge_ns"
+echo "i_precharge_peak_ua = $&i_precharge_peak_ua"
 
 * write 0 into a cell holding 1
 meas tran tw0 trig v(wd_enf) val=$&half rise=1 td=5n targ v(blf) val=$&v10 fall=1 td=5n

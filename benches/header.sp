@@ -183,9 +183,13 @@ meas tran vdmin find v(vddi) at=2022.5n
 let i_pulse_ma        = ipul*1e3
 let vddp_drop_pct     = (vd - vpmin)*100/vd
 let header_p_drop_pct = (vdmin - vpmin)*100/vd
+let r_header_p_ohm    = (vdmin - vpmin)/ipul
+let header_p_drop_2ma_pct = r_header_p_ohm*2e-3*100/vd
 echo "i_pulse_ma = $&i_pulse_ma"
 echo "vddp_drop_pct = $&vddp_drop_pct"
 echo "header_p_drop_pct = $&header_p_drop_pct"
+echo "r_header_p_ohm = $&r_header_p_ohm"
+echo "header_p_drop_2ma_pct = $&header_p_drop_2ma_pct"
 
 * sleep entry
 meas tran tisor trig v(sleep) val=$&half rise=1 targ v(iso) val=$&half rise=1

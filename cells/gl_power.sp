@@ -68,8 +68,8 @@ xmnhp  gate_p   sleep_n  vss      vss   sg13_lv_nmos  w=3.00u  l=0.13u   ; turns
 
 * headers and clamp
 xmha   vdda     gate_a   vdd      vdd   sg13_lv_pmos  w=40u    l=0.20u  ng=8    ; off current well below the array leakage
-xmhp   vddp     gate_p   vdd      vdd   sg13_lv_pmos  w=270u   l=0.40u  ng=54   ; 27 ohm at ss_cold, 5% drop at 2 mA
-xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmhp   vddp     gate_p   vdd      vdd   sg13_lv_pmos  w=300u   l=0.40u  ng=60   ; 27 ohm at fs_hot, where its drive is weakest
+xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.50u
 
 * well switch
 xmw1   vnw      vwwl     vdd      vnw   sg13_lv_pmos  w=2.00u  l=0.20u
