@@ -116,6 +116,7 @@ set wlwrite = wlr
 set wlother = wlw
 let count_wlr = 4
 let count_wlw = 0
+let restore = 1n
 
 * levels
 let half = v(vddp)[0] / 2
@@ -148,8 +149,8 @@ foreach cycle 1 5
   let number = $cycle
   meas tran edge when v(clk)=$&half rise=$cycle > /dev/null
   meas tran fall when v(clk)=$&half fall=$cycle > /dev/null
-  let start = edge - 0.2 * period
-  let stop = edge + 0.8 * period
+  let start = edge - 0.1 * period
+  let stop = edge + 0.9 * period
   meas tran pre_off when v(pre_n)=$&half rise=1 from=$&start to=$&stop > /dev/null
   meas tran pre_on  when v(pre_n)=$&half fall=1 from=$&start to=$&stop > /dev/null
   meas tran fbo_on  when v(fbo)=$&half rise=1 from=$&start to=$&stop > /dev/null
@@ -163,6 +164,7 @@ foreach cycle 1 5
   let violations = violations + (pre_off ge wd_on) + (pre_off ge wl_on) + (fbo_on ge wl_on)
   let violations = violations + (fbo_off ge wl_off) + (wl_off ge wd_off)
   let violations = violations + (wl_off ge pre_on) + (wd_off ge pre_on)
+  let violations = violations + ((edge + period - pre_on) lt restore)
 
   * no dip inside a phase
   let from = pre_off + 50p
@@ -215,6 +217,8 @@ foreach cycle 1 5
     echo "write_wd_en_fall_ns = $&value"
     let value = (pre_on - fall) * 1e9
     echo "write_pre_n_fall_ns = $&value"
+    let value = (edge + period - pre_on) * 1e9
+    echo "write_precharge_ns = $&value"
   end
 end
 
@@ -223,8 +227,8 @@ foreach cycle 2 4
   let number = $cycle
   meas tran edge when v(clk)=$&half rise=$cycle > /dev/null
   meas tran fall when v(clk)=$&half fall=$cycle > /dev/null
-  let start = edge - 0.2 * period
-  let stop = edge + 0.8 * period
+  let start = edge - 0.1 * period
+  let stop = edge + 0.9 * period
   meas tran pre_off when v(pre_n)=$&half rise=1 from=$&start to=$&stop > /dev/null
   meas tran pre_on  when v(pre_n)=$&half fall=1 from=$&start to=$&stop > /dev/null
   meas tran wl_on   when v(wlr)=$&half rise=1 from=$&start to=$&stop > /dev/null
@@ -235,6 +239,7 @@ foreach cycle 2 4
   * ordering
   let violations = violations + (pre_off ge wl_on) + (wl_on ge le_on)
   let violations = violations + (wl_off ge pre_on) + (le_off ge pre_on)
+  let violations = violations + ((edge + period - pre_on) lt restore)
 
   * no dip inside a phase
   let from = pre_off + 50p
@@ -279,14 +284,16 @@ foreach cycle 2 4
     echo "read_le_fall_ns = $&value"
     let value = (pre_on - fall) * 1e9
     echo "read_pre_n_fall_ns = $&value"
+    let value = (edge + period - pre_on) * 1e9
+    echo "read_precharge_ns = $&value"
   end
 end
 
 * idle cycles
 foreach cycle 3 6
   meas tran edge when v(clk)=$&half rise=$cycle > /dev/null
-  let start = edge - 0.2 * period
-  let stop = edge + 0.8 * period
+  let start = edge - 0.1 * period
+  let stop = edge + 0.9 * period
   foreach signal wlr wlw fbo wd_en pre_n latch
     meas tran peak max v($signal) from=$&start to=$&stop > /dev/null
     let violations = violations + (peak gt low)

@@ -6,12 +6,12 @@
 * Data output driver, forced low while iso_n is low
 * -----------------------------------------------------------------------------
 .subckt gl_dout q iso_n dout vdd vss
-xmpa  dout_n  q      vdd     vdd  sg13_lv_pmos  w=0.50u  l=0.13u
+xmpa  dout_n  q      vdd     vdd  sg13_lv_pmos  w=0.50u  l=0.13u   ; drives the output stage
 xmpb  dout_n  iso_n  vdd     vdd  sg13_lv_pmos  w=0.50u  l=0.13u
-xmna  dout_n  q      stack   vss  sg13_lv_nmos  w=0.60u  l=0.13u
+xmna  dout_n  q      stack   vss  sg13_lv_nmos  w=0.60u  l=0.13u   ; series pair, about 0.3u effective
 xmnb  stack   iso_n  vss     vss  sg13_lv_nmos  w=0.60u  l=0.13u   ; off in sleep, so a collapsed q draws nothing
 xmpo  dout    dout_n vdd     vdd  sg13_lv_pmos  w=1.00u  l=0.20u   ; long to cut its sleep leakage fourfold
-xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u
+xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u   ; 0.2 ns into an input and 10 fF at ss_cold
 .ends gl_dout
 
 * -----------------------------------------------------------------------------
@@ -22,58 +22,60 @@ xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u
 + gclk iso iso_n vdda vddp vnw vdd vwwl vss
 
 * clock inverter
-xmpc   clk_n    clk      vdd      vdd   sg13_lv_pmos  w=1.00u  l=0.13u
+xmpc   clk_n    clk      vdd      vdd   sg13_lv_pmos  w=1.00u  l=0.13u   ; drives the clock gate and the latch
 xmnc   clk_n    clk      vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
 
 * sleep latch, transparent while clk is low
-xmpi1  lat_p    sleep    vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u
+xmpi1  lat_p    sleep    vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u   ; off in sleep, long to leak less
 xmpi2  lat_n    clk      lat_p    vdd   sg13_lv_pmos  w=0.15u  l=0.20u
 xmni2  lat_n    clk_n    lat_s    vss   sg13_lv_nmos  w=0.15u  l=0.13u
 xmni1  lat_s    sleep    vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
-xmpl   sleep_l  lat_n    vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.13u
+xmpl   sleep_l  lat_n    vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.13u   ; fans out to gate, isolation and headers
 xmnl   sleep_l  lat_n    vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
-xmpf1  fb_p     sleep_l  vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u
+xmpf1  fb_p     sleep_l  vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u   ; minimum keeper
 xmpf2  lat_n    clk_n    fb_p     vdd   sg13_lv_pmos  w=0.15u  l=0.13u
 xmnf2  lat_n    clk      fb_n     vss   sg13_lv_nmos  w=0.15u  l=0.13u
 xmnf1  fb_n     sleep_l  vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
 
 * clock gate, sleep_l moves only while clk is low
-xmpg1  gclk_p   sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmpg1  gclk_p   sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u   ; series pair, 0.17 ns clock to gclk at ss_cold
 xmpg2  gclk     clk_n    gclk_p   vdd   sg13_lv_pmos  w=2.00u  l=0.13u
-xmng1  gclk     sleep_l  vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+xmng1  gclk     sleep_l  vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u   ; holds gclk low in sleep
 xmng2  gclk     clk_n    vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
 
 * isolation hold-off after wake
+* The hold-off is a fixed delay, so it must stay longer than the vddp ramp at
+* every corner and end before the first clock edge 5 ns after sleep falls.
 xmpd1  delay1   sleep_l  vdd      vdd   sg13_lv_pmos  w=0.15u  l=1.00u   ; slow rise sets the hold-off while vddp ramps
-xmnd1  delay1   sleep_l  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmnd1  delay1   sleep_l  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; fast reset on sleep entry
 xmcd1  vss      delay1   vss      vss   sg13_lv_nmos  w=1.00u  l=1.00u   ; gate capacitor, no bias in sleep
-xmpd2  delay2   delay1   vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.13u
+xmpd2  delay2   delay1   vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.13u   ; squares the slow edge
 xmnd2  delay2   delay1   vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
 
 * isolation drivers
-xmpn1  iso_p    sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmpn1  iso_p    sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u   ; series pair drives the reset and row nets
 xmpn2  iso_n    delay2   iso_p    vdd   sg13_lv_pmos  w=2.00u  l=0.13u
-xmnn1  iso_n    sleep_l  vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
+xmnn1  iso_n    sleep_l  vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u   ; asserts isolation within 1 ns at ss_cold
 xmnn2  iso_n    delay2   vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
-xmpo   iso      iso_n    vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+xmpo   iso      iso_n    vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u   ; about 60 fF of row isolation gates
 xmno   iso      iso_n    vss      vss   sg13_lv_nmos  w=1.00u  l=0.13u
 
 * header gate drivers
-xmpr   sleep_n  sleep_l  vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.20u
+xmpr   sleep_n  sleep_l  vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.20u   ; off in sleep, long to leak less
 xmnr   sleep_n  sleep_l  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
-xmpha  gate_a   sleep_n  vdd      vdd   sg13_lv_pmos  w=0.50u  l=0.13u
-xmnha  gate_a   sleep_n  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u
-xmphp  gate_p   sleep_n  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u
-xmnhp  gate_p   sleep_n  vss      vss   sg13_lv_nmos  w=3.00u  l=0.13u   ; turns header p on within 1 ns at ss_cold
+xmpha  gate_a   sleep_n  vdd      vdd   sg13_lv_pmos  w=0.50u  l=0.13u   ; header a gate is about 0.1 pF
+xmnha  gate_a   sleep_n  vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; vdda back within 2 ns at ss_cold
+xmphp  gate_p   sleep_n  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u   ; header p off within a few ns, not timed
+xmnhp  gate_p   sleep_n  vss      vss   sg13_lv_nmos  w=3.00u  l=0.13u   ; vddp at 95% within 2 ns at ss_cold
 
 * headers and clamp
-xmha   vdda     gate_a   vdd      vdd   sg13_lv_pmos  w=40u    l=0.20u  ng=8    ; off current well below the array leakage
+xmha   vdda     gate_a   vdd      vdd   sg13_lv_pmos  w=40u    l=0.20u  ng=8    ; 100 ohm, off current well below the array leakage
 xmhp   vddp     gate_p   vdd      vdd   sg13_lv_pmos  w=300u   l=0.40u  ng=60   ; 27 ohm at fs_hot, where its drive is weakest
-xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.50u
+xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.50u   ; holds vdda near 0.72 V at fs_hot and 0.99 V at ff_hot
 
 * well switch
-xmw1   vnw      vwwl     vdd      vnw   sg13_lv_pmos  w=2.00u  l=0.20u
-xmw2   vnw      vdd      vwwl     vnw   sg13_lv_pmos  w=2.00u  l=0.20u
+xmw1   vnw      vwwl     vdd      vnw   sg13_lv_pmos  w=2.00u  l=0.20u   ; long to cut the cross leakage with rails apart
+xmw2   vnw      vdd      vwwl     vnw   sg13_lv_pmos  w=2.00u  l=0.20u   ; equal to xmw1
 
 * data outputs
 xdo0   q0   iso_n  dout0   vdd  vss  gl_dout

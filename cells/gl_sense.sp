@@ -4,24 +4,24 @@
 .subckt gl_sense bl le q sn vddp vss
 
 * skewed sense inverter
-xmps  sn    bl    vddp  vddp  sg13_lv_pmos  w=2.0u   l=0.13u  ng=2   ; 13 to 1 ratio lifts the trip to 0.55 vddp at ss_cold
-xmns  sn    bl    vss   vss   sg13_lv_nmos  w=0.15u  l=0.13u         ; minimum length has the highest nmos threshold
+xmps   sn     bl     vddp   vddp  sg13_lv_pmos  w=2.0u   l=0.13u  ng=2   ; 13 to 1 lifts the trip to 0.55 vddp at ss_cold
+xmns   sn     bl     vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u         ; minimum length has the highest threshold here
 
 * latch enable
-xmpe  le_n  le    vddp  vddp  sg13_lv_pmos  w=0.30u  l=0.13u
-xmne  le_n  le    vss   vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmpe   le_n   le     vddp   vddp  sg13_lv_pmos  w=0.30u  l=0.13u   ; drives two gates
+xmne   le_n   le     vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u   ; minimum
 
 * input gate, open while le is high
-xmpt  sn    le_n  store vddp  sg13_lv_pmos  w=0.30u  l=0.13u
-xmnt  sn    le    store vss   sg13_lv_nmos  w=0.30u  l=0.13u
+xmpt   sn     le_n   store  vddp  sg13_lv_pmos  w=0.30u  l=0.13u   ; overwrites the held state in 0.26 ns at ss_cold
+xmnt   sn     le     store  vss   sg13_lv_nmos  w=0.30u  l=0.13u
 
 * output inverter
-xmpq  q     store vddp  vddp  sg13_lv_pmos  w=1.0u   l=0.13u         ; drives the dout gate and about 20 fF of route
-xmnq  q     store vss   vss   sg13_lv_nmos  w=0.50u  l=0.13u
+xmpq   q      store  vddp   vddp  sg13_lv_pmos  w=1.0u   l=0.13u   ; dout gate and about 20 fF of route
+xmnq   q      store  vss    vss   sg13_lv_nmos  w=0.50u  l=0.13u
 
 * feedback, on while le is low
-xmpf1 fbp   q     vddp  vddp  sg13_lv_pmos  w=0.15u  l=0.13u
-xmpf2 store le    fbp   vddp  sg13_lv_pmos  w=0.15u  l=0.13u
-xmnf2 store le_n  fbn   vss   sg13_lv_nmos  w=0.15u  l=0.13u
-xmnf1 fbn   q     vss   vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmpf1  hold_p q      vddp   vddp  sg13_lv_pmos  w=0.15u  l=0.13u   ; minimum, loses to the input gate
+xmpf2  store  le     hold_p vddp  sg13_lv_pmos  w=0.15u  l=0.13u
+xmnf2  store  le_n   hold_n vss   sg13_lv_nmos  w=0.15u  l=0.13u
+xmnf1  hold_n q      vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u
 .ends gl_sense

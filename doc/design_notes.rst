@@ -52,3 +52,26 @@ gate were widened to 0.5 um so that the read bump on Q stays small, which gave 9
 
 The CPU time of every ngspice run is printed at the end of CI by tools/run_times.py. The macro
 benches have not yet run to completion, so no run time is recorded here yet.
+
+4. Periphery first cuts
+=======================
+
+These notes come from block benches (column, sense, header) on the schematic at the five locked
+corners. They have not been repeated in the macro.
+
+Header P cannot meet both a 5% drop at 2 mA and 60 nA of off current, because the on resistance times
+the off current of sg13_lv_pmos is about 25 kOhm nA at every length from 0.35 to 0.8 um. It was kept
+at the 5% drop (300/0.4 um), so it leaks 88 nA at ff_hot.
+
+The header's worst drop is at fs_hot, not ss_cold. At 270 um it dropped 5.6%, so it was widened to
+300 um, which drops 5.0%.
+
+The first clamp (2/0.13 um) held VDDA only 0.2 V below VDD at ff_hot, and a 0.15/1.0 um clamp let VDDA
+fall to 0.64 V at fs_hot. The 0.3/0.5 um clamp gives 0.99 V at ff_hot and 0.72 V at fs_hot. Retention
+at 0.72 V is still to be shown on the real array.
+
+The kit's standard cells leak 6 to 21 nA each at ff_hot. The sleep latch, clock gate, isolation
+delay and DOUT drivers are therefore transistor circuits with stacks or long PMOS.
+
+In this kit, longer NMOS leak more (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot). Only the
+PMOS devices are lengthened for leakage, and the NMOS devices are stacked instead.
