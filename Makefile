@@ -9,9 +9,9 @@ BENCH   ?= pattern_fast
 
 GENERATED := cells/gl_array.sp cells/gl_macro.sp cells/gl_sequencer.sp \
              benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
-             benches/power.sp benches/wake.sp benches/sleep.sp
+             benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp
 
-.PHONY: all netlists sequencer check-generated pytest signoff test sim pattern pending clean
+.PHONY: all netlists sequencer check-generated pytest signoff test sim pattern sleep-ones pending clean
 
 all: netlists
 
@@ -19,9 +19,11 @@ all: netlists
 netlists: sequencer
 	$(PYTHON) tools/array_spice.py --out cells
 	$(PYTHON) tools/bench_spice.py --out benches
+	$(PYTHON) tools/sleep_spice.py --out benches
 
 sequencer:
-	@echo "sequencer netlist: see rtl/"
+	yosys -q -c rtl/synth.tcl
+	$(PYTHON) tools/netlist_spice.py build/rtl/gl_sequencer.json -o cells/gl_sequencer.sp
 
 # generated files must equal what the sources give
 check-generated: netlists
@@ -42,6 +44,10 @@ sim:
 
 pattern:
 	$(SIGNOFF) sim $(CONFIG) pattern_fast --corner tt
+
+# sleep current with all ones stored, run outside CI and recorded
+sleep-ones:
+	$(SIGNOFF) sim $(CONFIG) sleep_ones --corner ff_hot
 
 pending:
 	@cat signoff/pending

@@ -58,27 +58,28 @@ xcw5    w5    0  cparasitic c=10f
 xcwb5   wb5   0  cparasitic c=10f
 
 .control
-save xrows.rsel5 xrows.wsel5 xrows.rg5 xrows.wg5 vddp vwwl
+* measure results are discarded so that only the echoed figures are printed
+save xrows.xrow5.rsel xrows.xrow5.wsel xrows.xrow5.rg xrows.xrow5.wg vddp vwwl
 foreach pair 1 2 3 4
   if $pair = 1
     alterparam vcore = 0.76
     alterparam vrail = 1.32
-    set name = 0v76_1v32
+    set name = vdd076_vwwl132
   end
   if $pair = 2
     alterparam vcore = 0.76
     alterparam vrail = 1.08
-    set name = 0v76_1v08
+    set name = vdd076_vwwl108
   end
   if $pair = 3
     alterparam vcore = 1.32
     alterparam vrail = 1.08
-    set name = 1v32_1v08
+    set name = vdd132_vwwl108
   end
   if $pair = 4
     alterparam vcore = 1.32
     alterparam vrail = 1.32
-    set name = 1v32_1v32
+    set name = vdd132_vwwl132
   end
   reset
   tran 5p 16n 0 10p
@@ -90,29 +91,39 @@ foreach pair 1 2 3 4
   let high_out = v(vwwl)[0]*0.9
 
   * read shifter, output low while selected
-  meas tran t_in_on   when v(xrows.rsel5)=half_in rise=1
-  meas tran t_in_off  when v(xrows.rsel5)=half_in fall=1
-  meas tran t_out_on  when v(xrows.rg5)=half_out fall=1
-  meas tran t_out_off when v(xrows.rg5)=half_out rise=1
-  meas tran out_on    min v(xrows.rg5) from=3.5n to=6n
-  meas tran out_off   max v(xrows.rg5) from=7.5n to=8n
-  let read_select_ps  = (t_out_on - t_in_on)*1e12
-  let read_release_ps = (t_out_off - t_in_off)*1e12
-  let read_flips = (out_on < low_out) & (out_off > high_out)
+  meas tran read_in_on    when v(xrows.xrow5.rsel)=half_in rise=1   > /dev/null
+  meas tran read_in_off   when v(xrows.xrow5.rsel)=half_in fall=1   > /dev/null
+  meas tran read_out_on   when v(xrows.xrow5.rg)=half_out fall=1    > /dev/null
+  meas tran read_out_off  when v(xrows.xrow5.rg)=half_out rise=1    > /dev/null
+  meas tran read_low      min v(xrows.xrow5.rg) from=3.5n to=6n      > /dev/null
+  meas tran read_high     max v(xrows.xrow5.rg) from=7.5n to=8n      > /dev/null
+  let read_select_ps  = (read_out_on - read_in_on)*1e12
+  let read_release_ps = (read_out_off - read_in_off)*1e12
+  let read_flips = 0
+  if read_low < low_out
+    if read_high > high_out
+      let read_flips = 1
+    end
+  end
 
   * write shifter
-  meas tran t_in_on   when v(xrows.wsel5)=half_in rise=1
-  meas tran t_in_off  when v(xrows.wsel5)=half_in fall=1
-  meas tran t_out_on  when v(xrows.wg5)=half_out fall=1
-  meas tran t_out_off when v(xrows.wg5)=half_out rise=1
-  meas tran out_on    min v(xrows.wg5) from=9.5n to=12n
-  meas tran out_off   max v(xrows.wg5) from=15.5n to=16n
-  let write_select_ps  = (t_out_on - t_in_on)*1e12
-  let write_release_ps = (t_out_off - t_in_off)*1e12
-  let write_flips = (out_on < low_out) & (out_off > high_out)
+  meas tran write_in_on   when v(xrows.xrow5.wsel)=half_in rise=1   > /dev/null
+  meas tran write_in_off  when v(xrows.xrow5.wsel)=half_in fall=1   > /dev/null
+  meas tran write_out_on  when v(xrows.xrow5.wg)=half_out fall=1    > /dev/null
+  meas tran write_out_off when v(xrows.xrow5.wg)=half_out rise=1    > /dev/null
+  meas tran write_low     min v(xrows.xrow5.wg) from=9.5n to=12n     > /dev/null
+  meas tran write_high    max v(xrows.xrow5.wg) from=15.5n to=16n    > /dev/null
+  let write_select_ps  = (write_out_on - write_in_on)*1e12
+  let write_release_ps = (write_out_off - write_in_off)*1e12
+  let write_flips = 0
+  if write_low < low_out
+    if write_high > high_out
+      let write_flips = 1
+    end
+  end
 
-  echo "flips_$name = $&read_flips"
-  echo "flips_write_$name = $&write_flips"
+  echo "read_flips_$name = $&read_flips"
+  echo "write_flips_$name = $&write_flips"
   echo "read_select_ps_$name = $&read_select_ps"
   echo "read_release_ps_$name = $&read_release_ps"
   echo "write_select_ps_$name = $&write_select_ps"

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* gl_power.sp     headers, clamp, sleep control and outputs
+* gl_power.sp     headers, clamp, well switch, sleep control and outputs
 * -----------------------------------------------------------------------------
 
 * -----------------------------------------------------------------------------
@@ -15,9 +15,49 @@ xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u   ; 0.2 ns into
 .ends gl_dout
 
 * -----------------------------------------------------------------------------
+* Well switch, vnw on vdd in fast mode and on vwwl in low-power mode
+* -----------------------------------------------------------------------------
+* Fast mode ties vnw to vdd even where vwwl is the higher rail. The PMOS with
+* their source on vwwl then see up to 0.24 V of forward source-well bias, far
+* below junction turn-on.
+* The former cross-coupled pair is left out. With either rail missing the
+* switches below already tie vnw to the rail that is up, and in simulation the
+* pair changed no settled level but leaked with the rails apart.
+.subckt gl_well mode vnw vdd vwwl vss
+
+* mode gates, vdd
+xmip   mode_n   mode     vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u   ; static, off in sleep, long to leak less
+xmin   mode_n   mode     vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u   ; static, minimum
+
+* lp_n is low in low-power mode only once vwwl is up
+* Otherwise vdd coming up first in low-power mode would feed the missing vwwl
+* through xswd, xswb and xswa.
+xgpm   lp_n     mode_n   vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u   ; static, long to leak less
+xgpw   lp_n     vwwl     vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u   ; static, long to leak less
+xgnm   lp_n     mode_n   lp_s     vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; series pair, off in sleep
+xgnw   lp_s     vwwl     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; equal to xgnm
+
+* mode level shifter, vwwl
+* While vdd is missing, xlpi sets the low-power state, so vnw follows vwwl and
+* xswd stays off.
+xlpa   ls_a     ls_b     vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=1.00u   ; weak, so a 0.76 V input flips it at sf_cold
+xlpb   ls_b     ls_a     vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=1.00u   ; equal to xlpa
+xlpi   ls_a     vdd      vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=2.00u   ; long, so xlna wins in fast mode and it leaks little
+xlna   ls_a     lp_n     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; beats xlpa and xlpi together at sf_cold
+xlnb   ls_b     mode_n   vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; equal to xlna
+xlnd   ls_b     ls_a     vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u   ; holds ls_b low while vdd is missing
+
+* switches
+xswd   vnw      ls_a     vdd      vnw   sg13_lv_pmos  w=4.00u  l=0.20u  ng=2   ; fast mode, 0.26 pF within 2 ns at ss_cold, long to leak less
+xswa   vnw_s    ls_b     vwwl     vnw   sg13_lv_pmos  w=4.00u  l=0.20u  ng=2   ; low-power mode, off at vgs 0 when vwwl is higher
+xswb   vnw      lp_n     vnw_s    vnw   sg13_lv_pmos  w=4.00u  l=0.20u  ng=2   ; low-power mode, off at vgs 0 when vdd is higher
+
+.ends gl_well
+
+* -----------------------------------------------------------------------------
 * Power control
 * -----------------------------------------------------------------------------
-.subckt gl_power clk sleep q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.subckt gl_power clk sleep mode q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + gclk iso iso_n vdda vddp vnw vdd vwwl vss
 
@@ -74,8 +114,7 @@ xmhp   vddp     gate_p   vdd      vdd   sg13_lv_pmos  w=300u   l=0.40u  ng=60   
 xmcl   vdda     vdda     vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.50u   ; holds vdda near 0.72 V at fs_hot and 0.99 V at ff_hot
 
 * well switch
-xmw1   vnw      vwwl     vdd      vnw   sg13_lv_pmos  w=2.00u  l=0.20u   ; long to cut the cross leakage with rails apart
-xmw2   vnw      vdd      vwwl     vnw   sg13_lv_pmos  w=2.00u  l=0.20u   ; equal to xmw1
+xwell  mode     vnw      vdd      vwwl  vss   gl_well
 
 * data outputs
 xdo0   q0   iso_n  dout0   vdd  vss  gl_dout

@@ -47,11 +47,110 @@ fs_hot. The cause is the low INV1 trip that the fast-mode write of 1 needs. INV2
 gate were widened to 0.5 um so that the read bump on Q stays small, which gave 93.6 mV mean minus
 3 sigma at fs_hot (snm, 40 samples).
 
-3. Run times
-============
+The cross-coupled well switch left VNW below both rails whenever VDD and VWWL were within a PMOS
+threshold of each other, because neither device then had gate drive. In the macro at tt with VDD
+1.08 V and VWWL 1.2 V, VNW was still at 0.89 V 12 ns after power-up, and in low-power mode at
+ss_cold it sat 0.25 V below VWWL. The switch was replaced by gl_well (section 5).
 
-The CPU time of every ngspice run is printed at the end of CI by tools/run_times.py. The macro
-benches have not yet run to completion, so no run time is recorded here yet.
+The whole-macro runs stalled with 'timestep too small' at the supply ramp, at the wake and shortly
+after clock edges. The cause is a NaN in a Newton iterate of the PSP devices, from which ngspice
+does not recover (section 3.1). The benches now start from the operating point and keep the step
+small.
+
+An early gl_well gated its VWWL-side pull-up from a VDD-side node that floated while VDD was
+missing, so VNW stuck at 0.41 V with VWWL first at ss_cold. Gating that device from the VDD rail
+itself and adding the lp_n gate fixed it.
+
+3. Simulation cost
+==================
+
+3.1 Conditioning
+----------------
+
+Every figure in this section comes from the schematic macro (4,447 PSP devices, 15,530 circuit
+equations), from the access, pattern_fast and pattern_lp decks as `signoff sim` writes them, run by
+hand with changed options and counted with ngspice's `rusage`. A Newton iteration costs 22 to 27 ms
+with six to eight runs on the machine, 93% of it in device evaluation.
+
+The kit's PSP103 build gives every transistor three internal nodes (the gate node and two noise
+nodes), so 13,341 of the 15,530 equations belong to devices. The noise node's conductance is the
+model's 1/mig, which is clipped at 1e40 S and otherwise tiny in some regions, and ngspice warns of
+a singular matrix at these nodes in most runs. PSP103 applies no junction limiting, so a Newton
+step taken across a hidden transition is not damped.
+
+A run that stalls names node vdd, but the name is not the cause. With `set ngdebug` ngspice
+reports 'non-convergence, node vdd is nan', so a Newton iterate has put NaN into every node, and
+vdd is only the first node in the matrix order (with the bench's supply made an ideal source, the
+same run stalled at node clk_r, the next one). Every later attempt starts from that iterate, so the
+step is cut to 1e-21 s without recovery. The SPARSE solver stalled at the same instant as KLU
+(55.6145 ns in the access deck at reltol 1e-3, trtol 12, TMAX 0.3 ns). rshunt 1e12 left the power
+deck's stall at 25.9956 ns unchanged, and cshunt 1e-17 left the low-power deck's stall at 103.54 ns
+unchanged. No option changed the cost of a cycle either: itl4 of 5 or 25, gmin
+1e-9, rshunt, vntol 1e-4 with abstol 1e-9, a 1 nF bypass on both supplies and ideal supplies all
+left 1,540 iterations and 80 rejected points in the first fast cycle.
+
+The stalls come at two kinds of instant. The first is the supply ramp and the wake, where VDDP
+rises from 0.3 V with the sequencer in reset. The second is 0.4 to 1 ns after a clock edge, when the
+registers and delay cells switch inside a step that has grown past 0.1 ns. Runs that allowed larger
+steps (TMAX 0.2 to 5 ns, trtol 12 to 50, chgtol 1e-13 or 1e-12, reltol 2e-3 to 5e-3) stalled at one
+of these instants in some run, and the instant moves with any change to the step history. A
+breakpoint grid every 0.5 ns after each edge kept the low-power deck at TMAX 2 ns running, but cost
+2,020 iterations a cycle against 1,250 at TMAX 0.5 ns.
+
+The well switch was a circuit fault at the same instants. With VDD 1.08 V and VWWL 1.2 V at tt,
+VNW was still at 0.89 V 12 ns after power-up, below both rails, because the cross-coupled pair had
+0.12 V of gate drive. Forcing VNW to the higher rail did not remove the stall at 45.7 ns, so the
+switch was not its cause, but it was mended (section 5).
+
+The benches were changed as follows.
+
+- pattern_fast, pattern_lp, access and power start from the DC operating point of the idle, awake
+  macro, with every cell held at 0 and the sequencer held in reset by .ic during the operating
+  point. This removes the ramp and the wake, which these rows do not test. The operating point
+  costs about 1,000 iterations (85 s) of gmin stepping with the .ic held.
+- reltol is 1e-3 with gear (5e-4 for the access time). TMAX is 0.1 ns in fast mode and 0.5 ns in
+  low-power mode, which costs about the same a cycle as 0.2 ns in fast mode, because fewer points
+  are rejected.
+- sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
+
+3.2 Tolerance against a tight run
+---------------------------------
+
+The access time at tt and 1.08 V was compared with a run at reltol 1e-4 and TMAX 0.05 ns from the
+ramp (2.9755 ns). The table gives the figure of each setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Setting
+     - t_access_ns
+     - Error
+     - Iterations
+   * - ramp and wake
+     - gear, reltol 1e-3, TMAX 0.05 ns
+     - 3.0525
+     - +2.6%
+     - 7,346
+   * - ramp and wake
+     - gear, reltol 1e-3, TMAX 0.2 ns
+     - 3.0161
+     - +1.4%
+     - 6,226
+   * - ramp and wake
+     - trap, reltol 1e-3, TMAX 0.2 ns
+     - 3.2983
+     - +10.8%
+     - 4,664
+   * - operating point
+     - gear, reltol 1e-3, TMAX 0.2 ns
+     - 3.0201
+     - +1.5%
+     - 5,837
+
+The chosen setting is the last row, within the 2% that the access figure needs, and `signoff sim`
+of the committed access deck at tt gave 3.0144 ns with it. trap is faster but wrong by 11%, so it
+is not used.
 
 4. Periphery first cuts
 =======================
@@ -75,3 +174,51 @@ delay and DOUT drivers are therefore transistor circuits with stacks or long PMO
 
 In this kit, longer NMOS leak more (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um at ff_hot). Only the
 PMOS devices are lengthened for leakage, and the NMOS devices are stacked instead.
+
+5. Well switch
+==============
+
+gl_well in gl_power ties the n-well of every PMOS that sees both VDD and VWWL (VNW) to VWWL in
+low-power mode and to VDD in fast mode, each through a 4/0.2 um PMOS with full gate drive. The
+gate of the VDD-side switch comes from a small level shifter on VWWL, and the VWWL side is two
+devices in series, so that in fast mode the device facing the higher rail sits at a gate-source
+voltage of zero. The low-power pull-down of the VWWL side waits for VWWL, so VDD coming up first
+cannot feed a missing VWWL through the well. The table gives the well_switch bench at ss_cold and
+ff_hot (schematic, gl_power alone with a lumped 0.26 pF n-well load, rails ramped from 0 in 10 ns,
+gap 100 ns after the ramp). The old cross-coupled pair is shown for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (VDD / VWWL)
+     - Gap, ss_cold
+     - Gap, ff_hot
+     - Old pair, ss_cold
+     - Old pair, ff_hot
+   * - fast, 1.08 / 1.08 V
+     - 0.00 mV
+     - 0.00 mV
+     - 673 mV
+     - 442 mV
+   * - fast, 1.08 / 1.32 V (gap to VDD)
+     - 0.00 mV
+     - 0.01 mV
+     - 413 mV
+     - -129 mV
+   * - low-power, 0.76 / 1.08 V
+     - 0.00 mV
+     - 0.01 mV
+     - 511 mV
+     - 0.12 mV
+   * - low-power, 0.84 / 1.08 V
+     - 0.00 mV
+     - 0.01 mV
+     - 650 mV
+     - 111 mV
+
+In fast mode VNW follows VDD, so with VWWL above VDD (by 0.24 V at most in the fast range) the
+VWWL-sourced PMOS see that much forward source-well bias, well below junction turn-on. VNW within
+50 mV of the higher rail is therefore met in low-power mode only, which the project row
+well_switch_lp holds. The new switch adds 2.8 nA at ff_hot in sleep (1.32 V on both rails) and 23 nA
+in fast mode with VWWL 0.24 V above VDD, where the VDD-gated pull-up of the level shifter conducts.
+The header bench at ff_hot and fs_hot gave the same figures as before apart from that leakage.

@@ -100,3 +100,126 @@ The table lists each finding with its failing case, its severity, the fix and th
      - medium
      - The budget was rebuilt from the slow Liberty, with a skewed sense trip near 0.55 VDD.
      - access prints the crossing time of each step of a read of 0.
+
+3. Review of the first macro
+============================
+
+The first macro was read as netlists and as the access waveforms at ss_cold, and its CI was run from
+a clean clone. The table lists each finding with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No whole-macro run finished in CI. A fast cycle cost 2,540 Newton iterations at reltol 1e-4,
+       and the supply ramp and the wake stalled the step at looser tolerances.
+     - high
+     - The function, access and power benches start from the operating point of the idle macro
+       with every cell and the sequencer in a defined state, at reltol 1e-3 and TMAX 0.2 ns
+       (0.5 ns in low-power mode). Section 5 of the design notes gives the cost.
+     - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
+       the CPU time of every run.
+   * - L2
+     - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than
+       the mismatch spread of the slowest of 256 cells.
+     - high
+     - Not fixed yet. The replica rule is in the architecture (several replica cells a row on a
+       heavier bitline, or extra load in low-power mode).
+     - Not run yet. Planned with the corner closure as a read-path bench with 40 samples.
+   * - L3
+     - The sleep bench stored data that split few columns, while a checkerboard splits every
+       column 8 and 8 and costs about 0.5 uA in the array at ff_hot.
+     - high
+     - The sleep bench stores a checkerboard, preloaded at the operating point, and prints the
+       current of each rail and the array's share. All-ones is a second deck run outside CI.
+     - sleep at ff_hot, and sleep_ones once by hand (design notes, section 6).
+   * - L4
+     - gl_rows.sp held one row written out 16 times.
+     - medium
+     - gl_rows holds one gl_predecode and 16 instances of gl_row. The flattened device list is
+       the same (996 devices, every connection mapped).
+     - access at tt gave 2.9755 ns before and after the change at the same settings.
+   * - L5
+     - Pending reasons said the blocks were not integrated while the macro ran.
+     - medium
+     - Every pending row says what was measured and why it is open.
+     - Read at each review.
+   * - L6
+     - The output latches have no reset, so DOUT shows stale data after a wake.
+     - medium
+     - Not fixed yet. The output latches are to be preset during isolation.
+     - The wake bench prints the DOUT pulses between the release of isolation and the first read.
+       The preset is planned with the corner closure.
+   * - L7
+     - The registers see their clock 0.29 to 0.43 ns after CLK, so a host that moves ADDR 0.2 to
+       0.3 ns after the edge writes the wrong word.
+     - high
+     - Not fixed yet. The inputs are to be delayed inside the macro through gates of the clock
+       path's kind.
+     - Not run yet. Planned with the corner closure as a hold bench with inputs 0.15 ns after CLK.
+   * - L8
+     - The delay chain takes 1.22 ns of the 3.85 ns access at ss_cold.
+     - low
+     - None yet. The delay is trimmed once the drawn core gives real loads.
+     - access prints each step. Planned again on the extracted array.
+   * - L9
+     - The cross-coupled well switch left VNW 0.25 V below VWWL in low-power mode at ss_cold, and
+       0.3 V below VWWL in fast mode at tt with VDD 1.08 V and VWWL 1.2 V.
+     - high
+     - gl_well ties VNW to VWWL in low-power mode and to VDD in fast mode, each through a PMOS
+       with full gate drive, with a small VWWL level shifter for the gate of the VDD side.
+     - Project row well_switch_lp (ss_cold and ff_hot). In fast mode VNW follows VDD, so with VWWL
+       above VDD the VWWL-sourced devices see up to 0.24 V of forward source-well bias. That part
+       is listed as open.
+
+4. Review of the changed plan
+=============================
+
+The changed plan was reviewed against the budgets, and the locked rows were worked by hand from the
+kit's mismatch coefficients. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The cost budget could not give CI under an hour, and the ten low-power runs were not
+       budgeted.
+     - high
+     - CI is budgeted in CPU minutes. Every run of the locked rows is timed, and the runs that
+       exceed 30 minutes are listed as open with their figure.
+     - tools/run_times.py in CI, and the cost table of the design notes.
+   * - C2
+     - The replica column on 1.33 times a data bitline's load trips before the slowest bitline in
+       about a third of macros at 1.08 V and nearly all at 0.76 V.
+     - high
+     - Not fixed yet (as L2).
+     - Not run yet. Planned with the corner closure, in both modes.
+   * - C3
+     - With only the leaf cells drawn, the schematic's wire loads would be counted twice and the
+       figure still called extracted.
+     - high
+     - gl_array is to be drawn as one cell and listed with its layout key.
+     - Not run yet. Planned with the drawn core.
+   * - C4
+     - The input hold at the CLK pin is negative as built.
+     - high
+     - Not fixed yet (as L7).
+     - Not run yet. Planned with the corner closure.
+   * - C5
+     - DOUT rises when isolation is released after a wake, because the output latch resolves by a
+       race.
+     - medium
+     - Not fixed yet (as L6).
+     - The wake bench prints the DOUT pulses after the release of isolation.

@@ -22,12 +22,13 @@ class Sequence:
     period_ns: float
     cycles: list
     first_edge_ns: float
-    sleep_fall_ns: float
+    sleep_fall_ns: float = None         # awake from the start when None
     sleep_rise_ns: float = None         # enters sleep before cycle sleep_after
     sleep_after: int = None             # index of the first cycle after wake
     sleep_end_ns: float = None
     edge_ns: float = 0.1
     tmax_ns: float = 0.1
+    reltol: float = 1e-3
     notes: dict = field(default_factory=dict)
 
     def edge(self, index):
@@ -78,45 +79,43 @@ def column_zeros_word(address):
 
 
 def pattern_fast():
-    return Sequence("pattern_fast", 10.0, checkerboard_cycles(), first_edge_ns=30.0,
-                    sleep_fall_ns=12.0, tmax_ns=0.1)
+    return Sequence("pattern_fast", 10.0, checkerboard_cycles(), first_edge_ns=10.0,
+                    tmax_ns=0.1)
 
 
 def pattern_lp():
-    return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=100.0,
-                    sleep_fall_ns=12.0, tmax_ns=0.5)
+    return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=60.0,
+                    tmax_ns=0.5)
 
 
 def access():
     cycles = [Cycle("write", 5, MASK), Cycle("write", 10, 0),
               Cycle("read", 5), Cycle("read", 10), Cycle("read", 5), Cycle("idle")]
-    return Sequence("access", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
-                    tmax_ns=0.05)
+    return Sequence("access", 10.0, cycles, first_edge_ns=10.0, tmax_ns=0.1, reltol=5e-4)
 
 
 def power():
     cycles = [Cycle("write", 3, CHECKER), Cycle("read", 3)] * 2
     for a in range(6):
         cycles += [Cycle("write", a, checkerboard(a, a % 2 == 1)), Cycle("read", a)]
-    return Sequence("power", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
-                    tmax_ns=0.1, notes={"measure_from_cycle": 4})
+    return Sequence("power", 10.0, cycles, first_edge_ns=10.0, tmax_ns=0.1,
+                    notes={"measure_from_cycle": 4})
 
 
 def wake():
-    cycles = [Cycle("write", a, column_zeros_word(a)) for a in range(WORDS)]
-    cycles += [Cycle("read", a) for a in range(WORDS)]
-    last_write = 30.0 + (WORDS - 1) * 10.0
-    return Sequence("wake", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
-                    sleep_rise_ns=last_write + 15.0, sleep_after=WORDS,
-                    sleep_end_ns=last_write + 15.0 + 300.0, tmax_ns=0.1)
+    # asleep from the operating point on; SLEEP falls with CLK low and the reads follow
+    words = [checkerboard(a) for a in range(WORDS)]
+    cycles = [Cycle("read", a) for a in range(WORDS)]
+    return Sequence("wake", 10.0, cycles, first_edge_ns=45.0, sleep_fall_ns=40.0,
+                    tmax_ns=0.1, notes={"stored": words, "slope_from_ns": 10.0})
 
 
 def sleep():
-    cycles = [Cycle("write", a, column_zeros_word(a)) for a in range(WORDS)]
-    last_write = 30.0 + (WORDS - 1) * 10.0
-    return Sequence("sleep", 10.0, cycles, first_edge_ns=30.0, sleep_fall_ns=12.0,
-                    sleep_rise_ns=last_write + 15.0, tmax_ns=0.1,
-                    notes={"sleep_ns": 2000.0, "sleep_tmax_ns": 5.0})
+    # asleep from the operating point on, so SLEEP falls only at the end of the run
+    words = [checkerboard(a) for a in range(WORDS)]
+    return Sequence("sleep", 10.0, [], first_edge_ns=0.0, sleep_fall_ns=5000.0,
+                    sleep_rise_ns=0.0, tmax_ns=100.0,
+                    notes={"stored": words, "stored_ones": [MASK] * WORDS, "window": 0.5})
 
 
 SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep())}

@@ -190,48 +190,118 @@ def power(waves):
 
 def sleep(waves):
     sequence = SEQUENCES["sleep"]
-    enter = sequence.sleep_rise_ns * NS
-    stop = waves["time"][-1]
-    window = stop - 0.2 * (stop - enter)
+    devices = {name: f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]"
+               for name, device in (("header_a", "xmha"), ("header_p", "xmhp"), ("clamp", "xmcl"))}
+    cells = [f"v(xm.xarray.xc{row}_{bit}.q)" for row in range(len(sequence.notes["stored"]))
+             for bit in range(BITS)]
     time = waves["time"]
-    i_vdd = -average(time, waves["i(vsup)"], window, stop)
-    i_vwwl = -average(time, waves["i(vwsup)"], window, stop)
+    stop = time[-1]
+    window = stop - sequence.notes["window"] * (stop - time[0])
+
+    def mean(column, sign=1.0):
+        return sign * average(time, waves[column], window, stop)
+
+    i_vdd = mean("i(vsup)", -1.0)
+    i_vwwl = mean("i(vwsup)", -1.0)
+    header_a = mean(devices["header_a"])
+    header_p = mean(devices["header_p"])
+    clamp = mean(devices["clamp"])
     keep = time >= window
     slope = np.polyfit(time[keep], waves["v(xm.vdda)"][keep], 1)[0]
     vdda = float(waves["v(xm.vdda)"][-1])
     vddp = float(waves["v(xm.vddp)"][-1])
     vdd = float(waves["v(vdd)"][-1])
     figures = {"i_sleep_ua": (i_vdd + i_vwwl) * 1e6, "i_vdd_ua": i_vdd * 1e6,
-               "i_vwwl_ua": i_vwwl * 1e6, "vdda_v": vdda, "vdda_slope_mv_us": slope * 1e-3,
-               "vddp_v": vddp}
+               "i_vwwl_ua": i_vwwl * 1e6, "i_header_a_na": header_a * 1e9,
+               "i_header_p_na": header_p * 1e9, "i_clamp_na": clamp * 1e9,
+               "i_vdda_na": (header_a + clamp) * 1e9,
+               "i_always_on_na": (i_vdd - header_a - header_p - clamp) * 1e9,
+               "vdda_v": vdda, "vdda_slope_mv_us": slope * 1e-3, "vddp_v": vddp,
+               "vnw_v": float(waves["v(xm.vnw)"][-1])}
+
+    # bitlines
     floating = 0
     for bit in range(BITS):
         level = float(waves[f"v(xm.bl{bit})"][-1])
         figures[f"bl{bit}_v"] = level
         if vddp > vdd / 2 and 0.2 < level < vdda - 0.2:
             floating += 1
+    figures["rbl_v"] = float(waves["v(xm.rbl)"][-1])
     figures["bl_powered_midlevel"] = floating
+
+    # stored state, first point against last
+    ones, flipped = 0, 0
+    for column in cells:
+        first, last = waves[column][0] > vdda / 2, waves[column][-1] > vdda / 2
+        ones += int(last)
+        flipped += int(first != last)
+    figures["ones_stored"] = ones
+    figures["cells_flipped"] = flipped
     return figures
 
 
 def wake(waves):
     sequence = SEQUENCES["wake"]
-    vdd = supply_level(waves, sequence.first_edge_ns * NS)
-    errors, results = read_checks(waves, sequence, vdd)
-    falls = crossings(waves["time"], waves["v(sleep)"], vdd / 2, rising=False)
-    fall = first_after(falls, (sequence.sleep_end_ns - 1) * NS)
+    stored = sequence.notes["stored"]
+    time = waves["time"]
+    period = sequence.period_ns * NS
+    vdd = supply_level(waves, 0.0)
+
+    falls = crossings(time, waves["v(sleep)"], vdd / 2, rising=False)
+    fall = first_after(falls, (sequence.sleep_fall_ns - 1) * NS)
     if fall is None:
-        raise SweepError("SLEEP never falls at the end of the sleep")
-    after = [r for r in results if r["index"] >= sequence.sleep_after]
-    first = next((r for r in after if r["wrong"] == 0), None)
-    if first is None:
+        raise SweepError("SLEEP never falls")
+    keep = (time >= sequence.notes["slope_from_ns"] * NS) & (time < fall)
+    if np.count_nonzero(keep) < 3:
+        raise SweepError("too few points before the wake for the VDDA slope")
+    slope = np.polyfit(time[keep], waves["v(xm.vdda)"][keep], 1)[0]
+    figures = {"vdda_at_wake_v": float(np.interp(fall, time, waves["v(xm.vdda)"])),
+               "vdda_slope_mv_us": slope * 1e-3}
+
+    # steps of the wake, from SLEEP fall
+    steps = [("vddp90", "v(xm.vddp)", 0.9 * vdd), ("iso_release", "v(xm.iso_n)", vdd / 2),
+             ("gclk", "v(xm.gclk)", vdd / 2), ("wl", "v(xm.wl0)", vdd / 2)]
+    for label, column, level in steps:
+        found = first_after(crossings(time, waves[column], level, rising=True), fall)
+        if found is None:
+            raise SweepError(f"step {label} never rose after SLEEP fell")
+        figures[f"t_{label}_ns"] = (found - fall) / NS
+
+    # every word read back against the stored data
+    lost = 0
+    settled = None
+    for index, cycle in enumerate(sequence.cycles):
+        edge = clock_edge(waves, sequence, index, vdd)
+        sample = edge + 0.9 * period
+        expected = stored[cycle.address]
+        word = word_at(waves, sample, vdd)
+        wrong = bin(word ^ expected).count("1")
+        lost += wrong
+        if wrong or settled is not None:
+            continue
+        # a read that toggles no bit is taken as settled at its sampling time
+        toggled = word_at(waves, edge - 0.05 * period, vdd) ^ expected
+        settled = edge
+        for bit in range(BITS):
+            if (toggled >> bit) & 1:
+                found = first_after(crossings(time, waves[f"v(dout{bit})"], vdd / 2), edge, sample)
+                settled = max(settled, found if found is not None else sample)
+        if not toggled:
+            settled = sample
+    if settled is None:
         raise SweepError("no read after wake is correct")
-    settled = first["edge"] + (first["access"] or 0.0)
-    vdda_at_wake = float(np.interp(fall, waves["time"], waves["v(xm.vdda)"]))
-    keep = (waves["time"] > fall - 50 * NS) & (waves["time"] < fall)
-    slope = np.polyfit(waves["time"][keep], waves["v(xm.vdda)"][keep], 1)[0]
-    return {"t_wake_ns": (settled - fall) / NS, "lost_bits": errors,
-            "vdda_at_wake_v": vdda_at_wake, "vdda_slope_mv_us": slope * 1e-3}
+    figures["t_wake_ns"] = (settled - fall) / NS
+    figures["lost_bits"] = lost
+
+    # DOUT between the release of isolation and the first read
+    release = fall + figures["t_iso_release_ns"] * NS
+    first_edge = clock_edge(waves, sequence, 0, vdd)
+    pulses = 0
+    for bit in range(BITS):
+        rises = crossings(time, waves[f"v(dout{bit})"], vdd / 2, rising=True)
+        pulses += int(np.count_nonzero((rises >= release) & (rises < first_edge)))
+    figures["dout_pulses_before_read"] = pulses
+    return figures
 
 
 def main(argv):
@@ -242,9 +312,12 @@ def main(argv):
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
-        "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)"]
-        + [f"v(xm.bl{bit})" for bit in range(BITS)],
-        "wake": ["v(xm.vdda)"],
+        "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.rbl)"]
+        + [f"v(xm.bl{bit})" for bit in range(BITS)]
+        + [f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]" for device in ("xmha", "xmhp", "xmcl")]
+        + [f"v(xm.xarray.xc{row}_{bit}.q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
+           for bit in range(BITS)],
+        "wake": ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"],
     }.get(name, [])
     names = ["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)] + columns
     waves = read_waves(run_dir() / f"{name}_waves.txt", names)

@@ -77,8 +77,8 @@ module gl_sequencer (
     // Wordline tail
     // -------------------------------------------------------------------------
     // The tail starts from the buffered wordline outputs. Low-power mode adds
-    // two more delay cells, because its wordline falls through level shifters
-    // at 0.76 V and its low phase is 50 ns long.
+    // three more delay cells, because its wordline falls through level
+    // shifters at 0.76 V and its low phase is 50 ns long.
     assign wl_any = wlr | wlw;
 
     (* keep *) sg13g2_dlygate4sd3_1 tail_delay1 (.X(wl_tail1), .A(wl_any));
@@ -86,7 +86,7 @@ module gl_sequencer (
     (* keep *) sg13g2_dlygate4sd3_1 tail_delay3 (.X(wl_tail3), .A(wl_tail2));
     (* keep *) sg13g2_dlygate4sd3_1 tail_delay4 (.X(wl_tail4), .A(wl_tail3));
 
-    assign wl_tail = wl_tail2 | (~mode & wl_tail4);
+    assign wl_tail = wl_tail1 | (~mode & wl_tail4);
 
     // -------------------------------------------------------------------------
     // Write driver, output latch and precharge

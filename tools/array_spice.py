@@ -64,7 +64,7 @@ def macro():
     out += continued(f".subckt gl_macro {ports}")
 
     out += ["", "* power, sleep control and outputs"]
-    out += continued(f"xpower clk sleep {names('q')} {names('dout')} gclk iso iso_n "
+    out += continued(f"xpower clk sleep mode {names('q')} {names('dout')} gclk iso iso_n "
                      f"vdda vddp vnw vdd vwwl vss gl_power")
 
     out += ["", "* sequencer"]

@@ -4,27 +4,80 @@
 # -----------------------------------------------------------------------------
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
-PATTERN = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.]+)")
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) =\s*([0-9.eE+-]+)", re.M)
+ITERATIONS = re.compile(r"^Transient iterations =\s*([0-9]+)", re.M)
+POINTS = re.compile(r"^Transient timepoints =\s*([0-9]+)", re.M)
 
 
-def main(folder):
-    rows = []
-    for log in sorted(Path(folder).rglob("run.log")):
-        match = PATTERN.search(log.read_text(errors="replace"))
-        seconds = float(match.group(1)) if match else None
-        rows.append((str(log.parent.relative_to(folder)), seconds))
-    if not rows:
-        print(f"run_times: no ngspice logs under {folder}", file=sys.stderr)
+class TimesError(Exception):
+    pass
+
+
+def read_log(path):
+    """(seconds, iterations, points) of one run; iterations and points are None for DC runs."""
+    text = path.read_text(errors="replace")
+    elapsed = ELAPSED.findall(text)
+    if not elapsed:
+        raise TimesError(f"{path}: no 'Total elapsed time' line, so the run either did not "
+                         f"finish or its deck has no 'rusage all'")
+    iterations = ITERATIONS.findall(text)
+    points = POINTS.findall(text)
+    return (float(elapsed[-1]), int(iterations[-1]) if iterations else None,
+            int(points[-1]) if points else None)
+
+
+def collect(folder):
+    logs = sorted(Path(folder).rglob("run.log"))
+    if not logs:
+        raise TimesError(f"no ngspice run.log under {folder}")
+    rows, missing = [], []
+    for log in logs:
+        try:
+            rows.append((str(log.parent.relative_to(folder)),) + read_log(log))
+        except TimesError as error:
+            missing.append(str(error))
+    return rows, missing
+
+
+def report(rows):
+    lines = [f"{'run':<58} {'seconds':>9} {'iterations':>10} {'points':>8}"]
+    for name, seconds, iterations, points in rows:
+        lines.append(f"{name:<58} {seconds:9.1f} {iterations if iterations else '-':>10} "
+                     f"{points if points else '-':>8}")
+
+    # totals by bench
+    benches = defaultdict(lambda: [0, 0.0, 0.0])
+    for name, seconds, _, _ in rows:
+        parts = name.split("/")
+        bench = parts[1] if parts[0] == "spec" and len(parts) > 1 else parts[0]
+        benches[bench][0] += 1
+        benches[bench][1] += seconds
+        benches[bench][2] = max(benches[bench][2], seconds)
+    lines.append("")
+    lines.append(f"{'bench':<24} {'runs':>5} {'cpu minutes':>12} {'longest s':>10}")
+    for bench, (count, total, longest) in sorted(benches.items()):
+        lines.append(f"{bench:<24} {count:5d} {total / 60:12.1f} {longest:10.1f}")
+    total = sum(row[1] for row in rows)
+    lines.append(f"{'total of ' + str(len(rows)) + ' runs':<24} {'':>5} {total / 60:12.1f}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = argv[0] if argv else "build/signoff/gislatch"
+    try:
+        rows, missing = collect(folder)
+    except TimesError as error:
+        print(f"run_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'run':<64} {'seconds':>9}")
-    for name, seconds in rows:
-        print(f"{name:<64} {'unfinished' if seconds is None else f'{seconds:9.1f}':>9}")
-    total = sum(s for _, s in rows if s is not None)
-    print(f"{'total of ' + str(len(rows)) + ' runs':<64} {total:9.1f}")
-    return 0
+    if rows:
+        print(report(rows))
+    for message in missing:
+        print(f"run_times: {message}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gislatch"))
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,136 @@
+# -----------------------------------------------------------------------------
+# test_sleep_wake.py    sleep and wake figures on synthetic waveforms
+# -----------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gislatch import readout
+from gislatch.sweep import SweepError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run(tmp_path, monkeypatch, capsys, bench, case):
+    shutil.copy(CASES / case, tmp_path / f"{bench}_waves.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    readout.main([bench])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def garble(tmp_path, case, bench, old, new):
+    text = (CASES / case).read_text()
+    assert old in text
+    (tmp_path / f"{bench}_waves.txt").write_text(text.replace(old, new, 1))
+
+
+# -----------------------------------------------------------------------------
+# Sleep
+# -----------------------------------------------------------------------------
+
+def test_sleep_currents_by_rail(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "sleep", "sleep_waves_checker.txt")
+    assert figures["i_sleep_ua"] == pytest.approx(0.65)
+    assert figures["i_vdd_ua"] == pytest.approx(0.60)
+    assert figures["i_vwwl_ua"] == pytest.approx(0.05)
+    assert figures["i_header_a_na"] == pytest.approx(20.0)
+    assert figures["i_header_p_na"] == pytest.approx(90.0)
+    assert figures["i_clamp_na"] == pytest.approx(400.0)
+    assert figures["i_vdda_na"] == pytest.approx(420.0)
+    assert figures["i_always_on_na"] == pytest.approx(90.0)
+
+
+def test_sleep_levels_and_state(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "sleep", "sleep_waves_checker.txt")
+    assert figures["vdda_v"] == pytest.approx(0.9525)
+    assert figures["vdda_slope_mv_us"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["vddp_v"] == pytest.approx(0.03)
+    assert figures["vnw_v"] == pytest.approx(1.31)
+    assert figures["bl7_v"] == pytest.approx(0.07)
+    assert figures["rbl_v"] == pytest.approx(0.002)
+    assert figures["bl_powered_midlevel"] == 0
+    assert figures["ones_stored"] == 127
+    assert figures["cells_flipped"] == 1
+
+
+def test_sleep_midlevel_bitline_with_vddp_powered(tmp_path, monkeypatch, capsys):
+    text = (CASES / "sleep_waves_checker.txt").read_text().splitlines()
+    names = text[0].split()
+    vddp, bitline = names.index("v(xm.vddp)"), names.index("v(xm.bl12)")
+    rows = [text[0]]
+    for line in text[1:]:
+        fields = line.split()
+        fields[vddp], fields[bitline] = "1.32", "0.5"
+        rows.append(" ".join(fields))
+    (tmp_path / "sleep_waves.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    readout.main(["sleep"])
+    assert "bl_powered_midlevel = 1" in capsys.readouterr().out
+
+
+def test_sleep_file_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError, match="missing"):
+        readout.main(["sleep"])
+
+
+def test_sleep_file_garbled(tmp_path, monkeypatch):
+    garble(tmp_path, "sleep_waves_checker.txt", "sleep", "-6e-07", "-6e-0?")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError, match="unparsed"):
+        readout.main(["sleep"])
+
+
+def test_sleep_clamp_column_missing(tmp_path, monkeypatch):
+    garble(tmp_path, "sleep_waves_checker.txt", "sleep", "xmcl", "xmcx")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError, match="no column"):
+        readout.main(["sleep"])
+
+
+# -----------------------------------------------------------------------------
+# Wake
+# -----------------------------------------------------------------------------
+
+def test_wake_steps_from_sleep_fall(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "wake", "wake_waves_good.txt")
+    assert figures["vdda_at_wake_v"] == pytest.approx(0.90008)
+    assert figures["vdda_slope_mv_us"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["t_vddp90_ns"] == pytest.approx(3 * 1.05 / 1.17, abs=1e-3)
+    assert figures["t_iso_release_ns"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["t_gclk_ns"] == pytest.approx(5.3, abs=1e-3)
+    assert figures["t_wl_ns"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["t_wake_ns"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["lost_bits"] == 0
+    assert figures["dout_pulses_before_read"] == 1
+
+
+def test_wake_lost_bit(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "wake", "wake_waves_flip.txt")
+    assert figures["lost_bits"] == 1
+    assert figures["t_wake_ns"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_wake_file_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError, match="missing"):
+        readout.main(["wake"])
+
+
+def test_wake_file_garbled(tmp_path, monkeypatch):
+    garble(tmp_path, "wake_waves_good.txt", "wake", "\n4.5", "\n4.5.")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError):
+        readout.main(["wake"])
+
+
+def test_wake_without_wordline_fails(tmp_path, monkeypatch):
+    garble(tmp_path, "wake_waves_good.txt", "wake", "v(xm.wl0)", "v(xm.wl1)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SweepError, match="no column"):
+        readout.main(["wake"])
