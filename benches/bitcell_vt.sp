@@ -72,5 +72,6 @@ while k <= 5
   echo "trip_inv{$&k}_v = $&t"
   let k = k + 1
 end
+rusage all
 .endc
 .end

@@ -229,5 +229,6 @@ let lp_read1_bl_min_v = bllr1
 let lp_read1_q_v      = qlr1
 echo "lp_read1_bl_min_v = $&lp_read1_bl_min_v"
 echo "lp_read1_q_v = $&lp_read1_q_v"
+rusage all
 .endc
 .end

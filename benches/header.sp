@@ -198,5 +198,6 @@ let t_iso_assert_ns   = tisor*1e9
 let gclk_entry_max_v  = gclke
 echo "t_iso_assert_ns = $&t_iso_assert_ns"
 echo "gclk_entry_max_v = $&gclk_entry_max_v"
+rusage all
 .endc
 .end

@@ -129,5 +129,6 @@ foreach pair 1 2 3 4
   echo "write_select_ps_$name = $&write_select_ps"
   echo "write_release_ps_$name = $&write_release_ps"
 end
+rusage all
 .endc
 .end

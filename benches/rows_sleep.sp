@@ -197,5 +197,6 @@ let vwwl_na = -i_wwl*1e9
 let vdda_na = -i_vdda*1e9
 echo "sleep_vwwl_na = $&vwwl_na"
 echo "sleep_vdda_na = $&vdda_na"
+rusage all
 .endc
 .end

@@ -85,5 +85,6 @@ echo "t_lp_bl_q_ns = $&t_lp_bl_q_ns"
 echo "t_lp_le_q_ns = $&t_lp_le_q_ns"
 echo "lp_hold0_q_max_v = $&lp_hold0_q_max_v"
 echo "lp_hold1_q_min_v = $&lp_hold1_q_min_v"
+rusage all
 .endc
 .end

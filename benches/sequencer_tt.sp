@@ -278,5 +278,6 @@ foreach cycle 3 6
 end
 
 echo "violations = $&violations"
+rusage all
 .endc
 .end

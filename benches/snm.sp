@@ -38,5 +38,6 @@ dc vsw 0 $vtop 2m
 wrdata snm_inv2.txt v(xcell.q) v(vdd)
 
 echo "snm_vdd_v = $vtop"
+rusage all
 .endc
 .end

@@ -111,5 +111,6 @@ let well_bump_mv     = bump_worst
 echo "well_gap_lp_mv = $&well_gap_lp_mv"
 echo "well_gap_fast_mv = $&well_gap_fast_mv"
 echo "well_bump_mv = $&well_bump_mv"
+rusage all
 .endc
 .end

@@ -33,5 +33,6 @@ let half = v(vdd)[0]/2
 let written = (q_end gt half) * (qb_end lt half)
 echo "q_pass_v = $&q_pass_v"
 echo "written = $&written"
+rusage all
 .endc
 .end

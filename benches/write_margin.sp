@@ -34,5 +34,6 @@ dc vbl 0 $vtop 2m
 wrdata wm_write1.txt v(xcell.qb) v(bl) v(vdd)
 
 echo "wm_vdd_v = $vtop"
+rusage all
 .endc
 .end

@@ -108,9 +108,16 @@ The benches were changed as follows.
   macro, with every cell held at 0 and the sequencer held in reset by .ic during the operating
   point. This removes the ramp and the wake, which these rows do not test. The operating point
   costs about 1,000 iterations (85 s) of gmin stepping with the .ic held.
-- reltol is 1e-3 with gear (5e-4 for the access time). TMAX is 0.1 ns in fast mode and 0.5 ns in
-  low-power mode, which costs about the same a cycle as 0.2 ns in fast mode, because fewer points
-  are rejected.
+- reltol is 1e-3 (5e-4 for the access time). TMAX is 0.1 ns in fast mode and 0.5 ns in low-power
+  mode, which costs about the same a cycle as 0.2 ns in fast mode, because fewer points are
+  rejected.
+- access and power integrate with gear. pattern_fast, pattern_lp and wake integrate with trap,
+  because gear stalled in each of them at a fixed instant (pattern_fast at tt at 245.722 ns in the
+  falling clock edge of the eighth read, wake at tt at 120.722 ns), while trap ran them to the end.
+  A stall is repeatable: the same deck stalls at the same instant, with or without stops, so a deck
+  that finishes once finishes in CI. Trap moves the access time by +2.9% at fs_hot (3.158 against
+  3.070 ns), which the 2% that the access figure needs does not allow, so the access and power
+  decks keep gear. Bit counts and the wake time (limit 20 ns, 8.2 ns at most) do not need it.
 - sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
 
 3.2 Tolerance against a tight run
@@ -151,6 +158,82 @@ ramp (2.9755 ns). The table gives the figure of each setting.
 The chosen setting is the last row, within the 2% that the access figure needs, and `signoff sim`
 of the committed access deck at tt gave 3.0144 ns with it. trap is faster but wrong by 11%, so it
 is not used.
+
+The power figure was compared the same way. At tt the power bench gave 0.2416 mW and 0 bit errors
+at the chosen setting (558 s) and 0.2390 mW and 0 bit errors at reltol 1e-4 and TMAX 0.05 ns
+(1,262 s), within 1.1%. The bit counts of the access bench were equal at every setting above.
+
+3.3 Cost of each run
+--------------------
+
+The table gives the cost of each whole-macro run made with the committed decks, from the `rusage`
+lines of the `signoff sim` logs (schematic, four to eight single-thread runs on 8 cores, so the
+elapsed time of a run is its CPU time). Iterations are those of the transient, and the seconds
+include the operating point (about 85 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycles
+     - Iterations
+     - Iterations a cycle
+     - CPU seconds
+     - Seconds a cycle
+   * - access, tt, 1.08 V
+     - 6
+     - 7,325
+     - 1,220
+     - 276
+     - 32
+   * - access, ss_cold
+     - 6
+     - 7,265
+     - 1,210
+     - 301
+     - 36
+   * - power, tt
+     - 16
+     - 17,446
+     - 1,090
+     - 558
+     - 30
+   * - wake, tt
+     - 16
+     - 14,011
+     - 820
+     - 410
+     - 23
+   * - pattern_fast, tt, trap
+     - 64
+     - 50,929
+     - 800
+     - 1,457
+     - 23
+   * - sleep, ff_hot (5 us asleep)
+     - 0
+     - 255
+     - none
+     - 22
+     - none
+
+A fast cycle with gear costs about 1,100 iterations, 6 to 12 an accepted point, and 30 to 36 s,
+and with trap about 800 iterations and 23 s. pattern_fast with trap took 24 CPU minutes, within the
+30-minute target. A low-power cycle at TMAX 0.5 ns with gear cost about 1,250 iterations, so the
+64-cycle pattern_lp needs about 35 to 40 CPU minutes, over the target, and its bench minutes are
+45. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU minutes,
+which is about 70 minutes on 8 cores.
+
+Three ways to reach 30 minutes were tried and recorded:
+
+- Looser tolerance (reltol 2e-3 to 5e-3, trtol 12 to 50, chgtol 1e-13). Cycles were up to a third
+  cheaper, but every such run stalled within three cycles.
+- Longer steps in quiet time (TMAX 1 to 5 ns in low-power mode, and a breakpoint grid every 0.5 ns
+  after each edge to keep the active part short). The plain runs stalled at the first edge, and the
+  grid cost 2,020 iterations a cycle against 1,250.
+- Fewer devices. The row decoder was rewritten as one gl_row instanced 16 times with the same 996
+  devices, which leaves the cost unchanged. The remaining devices are the 1,904 of the array, the
+  704 of the sequencer's 22 registers and the block's own periphery, which the design needs.
 
 4. Periphery first cuts
 =======================
@@ -222,3 +305,88 @@ VWWL-sourced PMOS see that much forward source-well bias, well below junction tu
 well_switch_lp holds. The new switch adds 2.8 nA at ff_hot in sleep (1.32 V on both rails) and 23 nA
 in fast mode with VWWL 0.24 V above VDD, where the VDD-gated pull-up of the level shifter conducts.
 The header bench at ff_hot and fs_hot gave the same figures as before apart from that leakage.
+
+6. Sleep and wake
+=================
+
+The sleep and wake decks preload the array by .ic on the node of each cell that sits at 0 V (q for a
+0, qb for a 1) and start from the DC operating point with SLEEP high, which is the settled sleep
+state. The sleep deck then runs 5 us with TMAX 100 ns and averages the currents over the last half.
+The table gives the sleep currents at ff_hot (1.32 V, 85 C) against the sleep budget of the
+architecture, from `signoff sim` of the sleep and sleep_ones benches (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget
+     - Checkerboard
+     - All ones
+   * - Into VDDA (array, W/WB drivers, wordline pull-downs), clamp plus header A
+     - 500 nA
+     - 504 nA (clamp 480, header A 24)
+     - 341 nA (clamp 318)
+   * - Header P off current
+     - 90 nA
+     - 89 nA
+     - 89 nA
+   * - VWWL
+     - 100 nA
+     - 38 nA
+     - 38 nA
+   * - Rest of VDD (always-on cells, cell n-wells, well switch)
+     - 120 nA
+     - 54 nA
+     - not separated
+   * - Total, i_sleep_ua
+     - 810 nA
+     - 685 nA
+     - 522 nA
+
+VDDA settles at 0.934 V (0.967 V with all ones), not the 0.99 V of the budget, and its slope at the
+end of the run is below 1e-7 mV/us. VDDP collapses to 0.03 V, so every bitline sits near 0.03 V
+and no sense stage is powered at a middle level. Header A's off current (24 nA) stays well below
+the array's, so the clamp sets VDDA. The checkerboard remains the worst stored data, 31% under
+the limit. The sleep run costs 22 s of CPU (255 iterations).
+
+The wake deck stores a checkerboard, so every DOUT bit toggles on every read. SLEEP falls at 40 ns
+with CLK low, the first rising edge comes 5 ns later and the 16 words are read at 100 MHz. The
+table gives each step from SLEEP fall (schematic, wake bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_cold
+   * - VDDA at SLEEP fall
+     - 0.913 V
+     - 0.769 V
+   * - VDDP at 90%
+     - 1.37 ns
+     - 1.85 ns
+   * - Isolation released (iso_n)
+     - 2.68 ns
+     - 3.86 ns
+   * - First gclk edge
+     - 5.31 ns
+     - 5.44 ns
+   * - First wordline
+     - 6.43 ns
+     - 7.17 ns
+   * - First correct read, t_wake_ns
+     - 7.52 ns
+     - 8.97 ns
+   * - Lost bits
+     - 0
+     - 0
+   * - DOUT pulses before the first read
+     - 0
+     - 0
+
+The wake deck uses trap, because gear stalled at tt three times at exactly 120.722 ns, in the falling
+clock edge of the eighth read, with NaN in the Newton iterate (section 3.1). At ss_cold trap and gear
+agree within 0.08 ns on every step (t_wake 8.97 against 8.89 ns). A 1 pS shunt on every node
+(gshunt) lets the operating point converge at ss_cold, where the collapsed VDDP leaves nodes with
+no conductance, and it lowers VDDA at the wake by 6 mV at tt. A wake run costs 6 to 7 CPU minutes
+(12,400 to 14,000 iterations).

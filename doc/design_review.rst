@@ -64,13 +64,14 @@ The table lists each finding with its failing case, its severity, the fix and th
      - A second header without clamp collapses VDDP (sequencer, decoders, columns, sense) in sleep.
        Only the array, the W/WB drivers and the wordline pull-downs stay on clamped VDDA. DOUT is
        driven low from the always-on side, and the level shifters use long or stacked devices.
-     - sleep at ff_hot, which prints the current of VDD and VWWL, VDDA and its slope.
+     - sleep at ff_hot, which prints the current of VDD and VWWL, each header and the clamp, VDDA and
+       its slope (0.685 uA in all).
    * - R6
      - Floating bitlines bias powered sense inverters into conduction in sleep.
      - high
      - Columns and sense stages are on VDDP, which collapses in sleep.
-     - sleep, with column j holding j zeros. It prints every bitline and counts those between 0.2 V
-       and VDDA minus 0.2 V while VDDP is up (bl_powered_midlevel).
+     - sleep, with a checkerboard stored (every column 8 and 8). It prints every bitline and counts
+       those between 0.2 V and VDDA minus 0.2 V while VDDP is up (bl_powered_midlevel, 0 at ff_hot).
    * - R7
      - Level shifters at VDD 0.76 V and VWWL 1.32 V at sf_cold need Wn/Wp above 4.1, and no locked
        corner pairs those extremes.
@@ -87,13 +88,14 @@ The table lists each finding with its failing case, its severity, the fix and th
      - VDDA needs 50 to 100 us to settle in sleep at ss_cold, and an unsettled VDDA is the easy case.
      - high
      - Every transient sets TMAX. Sleep and wake benches print VDDA and its slope.
-     - sleep and wake print vdda_slope_mv_us. Starting from the settled state is not done yet.
+     - sleep and wake start from the operating point with SLEEP high and the array preloaded, so
+       VDDA starts settled, and both print vdda_slope_mv_us (below 0.003 mV/us at every corner run).
    * - R10
      - The locked rows need 300 to 360 CPU minutes of simulation.
      - medium
      - TMAX in every deck, planted faults aimed at short benches.
-     - The CPU time of each run is printed by CI (tools/run_times.py) and recorded in the design
-       notes.
+     - The CPU time of each run is printed by CI (tools/run_times.py, which fails when a run has no
+       time) and recorded in the design notes.
    * - R11
      - The read access budget left out the clock gate, the precharge-off margin and the level
        shifter, and assumed a sense trip that ss_cold cannot reach.
@@ -154,8 +156,8 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - The output latches have no reset, so DOUT shows stale data after a wake.
      - medium
      - Not fixed yet. The output latches are to be preset during isolation.
-     - The wake bench prints the DOUT pulses between the release of isolation and the first read.
-       The preset is planned with the corner closure.
+     - The wake bench prints the DOUT pulses between the release of isolation and the first read (0
+       at every corner). The preset is planned with the corner closure.
    * - L7
      - The registers see their clock 0.29 to 0.43 ns after CLK, so a host that moves ADDR 0.2 to
        0.3 ns after the edge writes the wrong word.

@@ -29,6 +29,7 @@ class Sequence:
     edge_ns: float = 0.1
     tmax_ns: float = 0.1
     reltol: float = 1e-3
+    method: str = "gear"
     notes: dict = field(default_factory=dict)
 
     def edge(self, index):
@@ -80,12 +81,12 @@ def column_zeros_word(address):
 
 def pattern_fast():
     return Sequence("pattern_fast", 10.0, checkerboard_cycles(), first_edge_ns=10.0,
-                    tmax_ns=0.1)
+                    tmax_ns=0.1, method="trap")
 
 
 def pattern_lp():
     return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=60.0,
-                    tmax_ns=0.5)
+                    tmax_ns=0.5, method="trap")
 
 
 def access():

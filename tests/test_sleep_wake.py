@@ -73,26 +73,6 @@ def test_sleep_midlevel_bitline_with_vddp_powered(tmp_path, monkeypatch, capsys)
     assert "bl_powered_midlevel = 1" in capsys.readouterr().out
 
 
-def test_sleep_file_missing(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SweepError, match="missing"):
-        readout.main(["sleep"])
-
-
-def test_sleep_file_garbled(tmp_path, monkeypatch):
-    garble(tmp_path, "sleep_waves_checker.txt", "sleep", "-6e-07", "-6e-0?")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SweepError, match="unparsed"):
-        readout.main(["sleep"])
-
-
-def test_sleep_clamp_column_missing(tmp_path, monkeypatch):
-    garble(tmp_path, "sleep_waves_checker.txt", "sleep", "xmcl", "xmcx")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SweepError, match="no column"):
-        readout.main(["sleep"])
-
-
 # -----------------------------------------------------------------------------
 # Wake
 # -----------------------------------------------------------------------------
@@ -116,21 +96,25 @@ def test_wake_lost_bit(tmp_path, monkeypatch, capsys):
     assert figures["t_wake_ns"] == pytest.approx(8.0, abs=1e-3)
 
 
-def test_wake_file_missing(tmp_path, monkeypatch):
+# -----------------------------------------------------------------------------
+# Missing and garbled inputs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", ["sleep", "wake"])
+def test_file_missing(tmp_path, monkeypatch, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SweepError, match="missing"):
-        readout.main(["wake"])
+        readout.main([bench])
 
 
-def test_wake_file_garbled(tmp_path, monkeypatch):
-    garble(tmp_path, "wake_waves_good.txt", "wake", "\n4.5", "\n4.5.")
+@pytest.mark.parametrize("case, bench, old, new, message", [
+    ("sleep_waves_checker.txt", "sleep", "-6e-07", "-6e-0?", "unparsed"),
+    ("sleep_waves_checker.txt", "sleep", "xmcl", "xmcx", "no column"),
+    ("wake_waves_good.txt", "wake", "\n4.5", "\n4.5.", "unparsed"),
+    ("wake_waves_good.txt", "wake", "v(xm.wl0)", "v(xm.wl1)", "no column"),
+])
+def test_garbled_input_fails(tmp_path, monkeypatch, case, bench, old, new, message):
+    garble(tmp_path, case, bench, old, new)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SweepError):
-        readout.main(["wake"])
-
-
-def test_wake_without_wordline_fails(tmp_path, monkeypatch):
-    garble(tmp_path, "wake_waves_good.txt", "wake", "v(xm.wl0)", "v(xm.wl1)")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SweepError, match="no column"):
-        readout.main(["wake"])
+    with pytest.raises(SweepError, match=message):
+        readout.main([bench])

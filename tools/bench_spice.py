@@ -165,7 +165,11 @@ def deck(name):
     cells = [f"v(xm.xarray.xc{row}_{column}.q)=0" for row in range(16) for column in range(BITS)]
     out += wrap(["v(xm.iso_n)=0"] + cells, ".ic")
     out[-1] = out[-1][:-1]
-    out += ["", f".option method=gear reltol={sequence.reltol:g}",
+    if sequence.method == "trap":
+        out += ["", "* Trap, because gear stalled in this deck with NaN in a Newton iterate. The bit",
+                "* count does not need gear's accuracy, and TMAX stays short so that trap does",
+                "* not step over an edge."]
+    out += ["", f".option method={sequence.method} reltol={sequence.reltol:g}",
             "", ".control", "set wr_singlescale", "set wr_vecnames", "set wr_precision = 6",
             f"tran 10p {stop:g}n 0 {sequence.tmax_ns:g}n",
             "rusage all",

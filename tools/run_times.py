@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# run_times.py    CPU time of every ngspice run of a sign-off
+# run_times.py    run time of every ngspice run of a sign-off
 # -----------------------------------------------------------------------------
 import re
 import sys
@@ -43,7 +43,7 @@ def collect(folder):
 
 
 def report(rows):
-    lines = [f"{'run':<58} {'seconds':>9} {'iterations':>10} {'points':>8}"]
+    lines = [f"{'run':<58} {'elapsed s':>9} {'iterations':>10} {'points':>8}"]
     for name, seconds, iterations, points in rows:
         lines.append(f"{name:<58} {seconds:9.1f} {iterations if iterations else '-':>10} "
                      f"{points if points else '-':>8}")
@@ -57,7 +57,7 @@ def report(rows):
         benches[bench][1] += seconds
         benches[bench][2] = max(benches[bench][2], seconds)
     lines.append("")
-    lines.append(f"{'bench':<24} {'runs':>5} {'cpu minutes':>12} {'longest s':>10}")
+    lines.append(f"{'bench':<24} {'runs':>5} {'minutes':>12} {'longest s':>10}")
     for bench, (count, total, longest) in sorted(benches.items()):
         lines.append(f"{bench:<24} {count:5d} {total / 60:12.1f} {longest:10.1f}")
     total = sum(row[1] for row in rows)

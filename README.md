@@ -20,8 +20,9 @@ close to the hold margin.
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from `signoff sim` runs of the named bench. The macro benches have no
-passing run yet, and every open row is listed in signoff/pending.
+and cparasitic wire loads), each from a `signoff sim` run of the named bench at the named corner.
+No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
+The design notes give the cost of each run and the settings behind it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,6 +30,13 @@ passing run yet, and every open row is listed in signoff/pending.
 | Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 265 mV | at least 200 mV | schematic |
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 422 mV | at least 200 mV | schematic |
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
+| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.01, 3.91, 2.42, 3.02, 3.07 ns | at most 5 ns | schematic |
+| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.52, 8.97, 6.85, 8.11, 8.19 ns | at most 20 ns | schematic |
+| Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
+| Sleep current, checkerboard stored | sleep | ff_hot | 0.685 uA | at most 1 uA | schematic |
+| Sleep current, all ones stored (outside CI) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
+| Active power, alternating read and write | power | tt | 0.242 mW | at most 0.5 mW | schematic |
+| N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
 
 ## Use
 
@@ -36,9 +44,11 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS
 is signed off.
 
-Run the macro's pattern at the typical corner:
+Run the macro's pattern at the typical corner, and the all-ones sleep current that is recorded
+outside CI:
 
     make pattern
+    make sleep-ones
 
 Run the tests (pytest, then the whole sign-off):
 
