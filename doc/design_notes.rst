@@ -115,7 +115,10 @@ The benches were changed as follows.
   because gear stalled in each of them at a fixed instant (pattern_fast at tt at 245.722 ns in the
   falling clock edge of the eighth read, wake at tt at 120.722 ns), while trap ran them to the end.
   A stall is repeatable: the same deck stalls at the same instant, with or without stops, so a deck
-  that finishes once finishes in CI. Trap moves the access time by +2.9% at fs_hot (3.158 against
+  that finishes once finishes in CI. pattern_lp at ss_cold stalled with both methods, with gear at
+  3.371 us and with trap at 3.469 us, in the first writes of the inverse pattern, where all 16 bits
+  of a word flip. Its 0.7 V run stalled with gear at 3.273 us and with trap at 118 ns. That corner
+  therefore has no low-power figure yet. Trap moves the access time by +2.9% at fs_hot (3.158 against
   3.070 ns), which the 2% that the access figure needs does not allow, so the access and power
   decks keep gear. Bit counts and the wake time (limit 20 ns, 8.2 ns at most) do not need it.
 - sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
@@ -208,8 +211,14 @@ include the operating point (about 85 s).
      - 64
      - 50,929
      - 800
-     - 1,457
-     - 23
+     - 1,537
+     - 24
+   * - pattern_lp, ss_cold, trap, stalled at 3.469 us
+     - 34
+     - 81,208
+     - 2,390
+     - 1,281
+     - 38
    * - sleep, ff_hot (5 us asleep)
      - 0
      - 255
@@ -217,12 +226,14 @@ include the operating point (about 85 s).
      - 22
      - none
 
-A fast cycle with gear costs about 1,100 iterations, 6 to 12 an accepted point, and 30 to 36 s,
-and with trap about 800 iterations and 23 s. pattern_fast with trap took 24 CPU minutes, within the
-30-minute target. A low-power cycle at TMAX 0.5 ns with gear cost about 1,250 iterations, so the
-64-cycle pattern_lp needs about 35 to 40 CPU minutes, over the target, and its bench minutes are
-45. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU minutes,
-which is about 70 minutes on 8 cores.
+A fast cycle with gear costs about 1,100 iterations, 6 to 12 an accepted point, and 30 to 36 s, and
+with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes, within the
+30-minute target, and read back every bit. The same deck with gear and TMAX 0.05 ns also finished
+with no bit error, but took 34 minutes (71,466 iterations), and with gear and TMAX 0.1 ns it stalled
+at 245.722 ns. A low-power cycle at TMAX 0.5 ns cost about 1,250 iterations with gear and 2,390 with
+trap (38 s), so the 64-cycle pattern_lp needs about 40 minutes, over the target, and its bench
+minutes are 60. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU
+minutes, which is about 70 minutes on 8 cores.
 
 Three ways to reach 30 minutes were tried and recorded:
 
