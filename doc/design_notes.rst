@@ -93,9 +93,9 @@ The stalls come at two kinds of instant. The first is the supply ramp and the wa
 rises from 0.3 V with the sequencer in reset. The second is 0.4 to 1 ns after a clock edge, when the
 registers and delay cells switch inside a step that has grown past 0.1 ns. Runs that allowed larger
 steps (TMAX 0.2 to 5 ns, trtol 12 to 50, chgtol 1e-13 or 1e-12, reltol 2e-3 to 5e-3) stalled at one
-of these instants in some run, and the instant moves with any change to the step history. A
-breakpoint grid every 0.5 ns after each edge kept the low-power deck at TMAX 2 ns running, but cost
-2,020 iterations a cycle against 1,250 at TMAX 0.5 ns.
+of these instants in some run, and the instant moves with any change to the deck or its settings.
+A breakpoint grid every 0.5 ns after each edge kept the low-power deck at TMAX 2 ns running for the
+three cycles tried, but cost 2,020 iterations a cycle against 1,250 at TMAX 0.5 ns.
 
 The well switch was a circuit fault at the same instants. With VDD 1.08 V and VWWL 1.2 V at tt,
 VNW was still at 0.89 V 12 ns after power-up, below both rails, because the cross-coupled pair had
@@ -111,9 +111,11 @@ The benches were changed as follows.
 - reltol is 1e-3 (5e-4 for the access time). TMAX is 0.1 ns in fast mode and 0.5 ns in low-power
   mode, which costs about the same a cycle as 0.2 ns in fast mode, because fewer points are
   rejected.
-- access and power integrate with gear. pattern_fast, pattern_lp and wake integrate with trap,
+- access, power and pattern_lp integrate with gear. pattern_fast and wake integrate with trap,
   because gear stalled in each of them at a fixed instant (pattern_fast at tt at 245.722 ns in the
   falling clock edge of the eighth read, wake at tt at 120.722 ns), while trap ran them to the end.
+  In low-power mode trap was worse: pattern_lp with trap stalled at 162 ns (tt), 211 ns (ff_hot),
+  463 ns (sf_cold), 112 ns (fs_hot) and 3.469 us (ss_cold), so that deck keeps gear.
   A stall is repeatable: the same deck stalls at the same instant, with or without stops, so a deck
   that finishes once finishes in CI. pattern_lp at ss_cold stalled with both methods, with gear at
   3.371 us and with trap at 3.469 us, in the first writes of the inverse pattern, where all 16 bits
@@ -157,10 +159,15 @@ ramp (2.9755 ns). The table gives the figure of each setting.
      - 3.0201
      - +1.5%
      - 5,837
+   * - operating point
+     - gear, reltol 5e-4, TMAX 0.1 ns
+     - 3.0147
+     - +1.3%
+     - 7,325
 
-The chosen setting is the last row, within the 2% that the access figure needs, and `signoff sim`
-of the committed access deck at tt gave 3.0144 ns with it. trap is faster but wrong by 11%, so it
-is not used.
+The access deck uses the last row, within the 2% that the access figure needs. TMAX 0.2 ns was
+as accurate but stalled at ss_cold, so the committed deck keeps the shorter step. trap with TMAX
+0.2 ns was faster but wrong by 11% in that run, so the access deck does not use it.
 
 The power figure was compared the same way. At tt the power bench gave 0.2416 mW and 0 bit errors
 at the chosen setting (558 s) and 0.2390 mW and 0 bit errors at reltol 1e-4 and TMAX 0.05 ns
@@ -231,8 +238,8 @@ with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes,
 30-minute target, and read back every bit. The same deck with gear and TMAX 0.05 ns also finished
 with no bit error, but took 34 minutes (71,466 iterations), and with gear and TMAX 0.1 ns it stalled
 at 245.722 ns. A low-power cycle at TMAX 0.5 ns cost about 1,250 iterations with gear and 2,390 with
-trap (38 s), so the 64-cycle pattern_lp needs about 40 minutes, over the target, and its bench
-minutes are 60. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU
+trap (38 s), so the 64-cycle pattern_lp with gear needs about 35 to 45 minutes, over the target, and
+its bench minutes are 60. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU
 minutes, which is about 70 minutes on 8 cores.
 
 Three ways to reach 30 minutes were tried and recorded:

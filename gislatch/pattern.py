@@ -86,7 +86,7 @@ def pattern_fast():
 
 def pattern_lp():
     return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=60.0,
-                    tmax_ns=0.5, method="trap")
+                    tmax_ns=0.5)
 
 
 def access():
