@@ -119,8 +119,10 @@ The benches were changed as follows.
   A stall is repeatable: the same deck stalls at the same instant, with or without stops, so a deck
   that finishes once finishes in CI. pattern_lp at ss_cold stalled with both methods, with gear at
   3.371 us and with trap at 3.469 us, in the first writes of the inverse pattern, where all 16 bits
-  of a word flip. Its 0.7 V run stalled with gear at 3.273 us and with trap at 118 ns. That corner
-  therefore has no low-power figure yet. Trap moves the access time by +2.9% at fs_hot (3.158 against
+  of a word flip. Its 0.7 V run stalled with gear at 3.273 us and with trap at 118 ns. In CI the
+  other corners stalled with gear as well (tt at 0.262 us, ff_hot 1.561 us, sf_cold and fs_hot
+  0.162 us, the second rising edge, where the address first changes), so no corner has a
+  low-power figure yet. Trap moves the access time by +2.9% at fs_hot (3.158 against
   3.070 ns), which the 2% that the access figure needs does not allow, so the access and power
   decks keep gear. Bit counts and the wake time (limit 20 ns, 8.2 ns at most) do not need it.
 - sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
@@ -239,8 +241,48 @@ with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes,
 with no bit error, but took 34 minutes (71,466 iterations), and with gear and TMAX 0.1 ns it stalled
 at 245.722 ns. A low-power cycle at TMAX 0.5 ns cost about 1,250 iterations with gear and 2,390 with
 trap (38 s), so the 64-cycle pattern_lp with gear needs about 35 to 45 minutes, over the target, and
-its bench minutes are 60. The whole CI needs about 28 whole-macro runs and 480 single-cell runs, about 550 CPU
-minutes, which is about 70 minutes on 8 cores.
+its bench minutes are 60.
+
+The clean-clone CI of this design ran 505 simulations in 2,256 s of wall time on 8 cores, 196
+minutes of run time in all. The table gives the run time of each bench, as tools/run_times.py
+printed it. Every pattern_lp run stalled (section 3.1), most of them early, so a CI in which they
+finish would add about 300 minutes of run time, about 40 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Longest run, s
+   * - pattern_fast
+     - 1
+     - 27.7
+     - 1,660
+   * - pattern_lp (every run stalled)
+     - 10
+     - 90.3
+     - 1,515
+   * - wake
+     - 5
+     - 36.7
+     - 478
+   * - access
+     - 5
+     - 27.9
+     - 363
+   * - power
+     - 1
+     - 10.9
+     - 653
+   * - sleep
+     - 1
+     - 0.4
+     - 25
+   * - snm, write_margin, write_fast, well_switch
+     - 482
+     - 2.4
+     - 11
 
 Three ways to reach 30 minutes were tried and recorded:
 

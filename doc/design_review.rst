@@ -123,10 +123,13 @@ a clean clone. The table lists each finding with the fix and the run that covers
        and the supply ramp and the wake stalled the step at looser tolerances.
      - high
      - The function, access and power benches start from the operating point of the idle macro
-       with every cell and the sequencer in a defined state, at reltol 1e-3 and TMAX 0.2 ns
-       (0.5 ns in low-power mode). Section 5 of the design notes gives the cost.
+       with every cell and the sequencer in a defined state, at reltol 1e-3 and TMAX 0.1 ns
+       (0.5 ns in low-power mode), with trap where gear stalled. The stalls come from NaN in a
+       Newton iterate of the PSP devices and are still met in low-power mode (ss_cold). Section 3
+       of the design notes gives the cause and the cost.
      - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
-       the CPU time of every run.
+       the elapsed time of every run. function_typical is met at tt (pattern_fast, 0 bit
+       errors, 26 minutes).
    * - L2
      - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than
        the mismatch spread of the slowest of 256 cells.

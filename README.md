@@ -20,7 +20,8 @@ close to the hold margin.
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), each from a `signoff sim` run of the named bench at the named corner.
+and cparasitic wire loads), each from a `signoff sim` run of the named bench at the named corner
+or from the clean-clone CI run.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
 The design notes give the cost of each run and the settings behind it.
 
@@ -31,7 +32,7 @@ The design notes give the cost of each run and the settings behind it.
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 422 mV | at least 200 mV | schematic |
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
 | Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
-| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | ss_cold | no figure, the run stalls at 3.37 us | 0 | schematic |
+| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | no figure, every run stalls (ss_cold at 3.37 of 6.46 us) | 0 | schematic |
 | Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.01, 3.91, 2.42, 3.02, 3.07 ns | at most 5 ns | schematic |
 | Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.52, 8.97, 6.85, 8.11, 8.19 ns | at most 20 ns | schematic |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
