@@ -109,9 +109,6 @@ def saved(name):
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl5)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
-        "sleep": ["i(vsup)", "i(vwsup)", "v(vwwl)", "v(xm.vdda)", "v(xm.vddp)"]
-        + [f"v(xm.bl{bit})" for bit in range(BITS)],
-        "wake": ["v(xm.vdda)", "v(xm.vddp)"],
     }
     return common + inner.get(name, [])
 
