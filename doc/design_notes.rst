@@ -122,7 +122,10 @@ The benches were changed as follows.
   of a word flip. Its 0.7 V run stalled with gear at 3.273 us and with trap at 118 ns. In CI the
   other corners stalled with gear as well (tt at 0.262 us, ff_hot 1.561 us, sf_cold and fs_hot
   0.162 us, the second rising edge, where the address first changes), so no corner has a
-  low-power figure yet. Trap moves the access time by +2.9% at fs_hot (3.158 against
+  low-power figure yet. With TMAX 0.25 ns the same decks at tt, sf_cold and fs_hot ran the first
+  0.7 us without a stall, but at about 51 s a cycle, which makes a corner about 55 minutes and the
+  ten low-power runs about 550 minutes, more than CI can carry. The low-power deck is therefore
+  kept at TMAX 0.5 ns, and its stalls stay open. Trap moves the access time by +2.9% at fs_hot (3.158 against
   3.070 ns), which the 2% that the access figure needs does not allow, so the access and power
   decks keep gear. Bit counts and the wake time (limit 20 ns, 8.2 ns at most) do not need it.
 - sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
