@@ -62,8 +62,8 @@ xswb   vnw      lp_n     vnw_s    vnw   sg13_lv_pmos  w=4.00u  l=0.20u  ng=2   ;
 + gclk iso iso_n vdda vddp vnw vdd vwwl vss
 
 * clock inverter
-xmpc   clk_n    clk      vdd      vdd   sg13_lv_pmos  w=1.00u  l=0.13u   ; drives the clock gate and the latch
-xmnc   clk_n    clk      vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+xmpc   clk_n    clk      vdd      vdd   sg13_lv_pmos  w=3.00u  l=0.13u   ; drives 8 um of clock-gate gates and the latch
+xmnc   clk_n    clk      vss      vss   sg13_lv_nmos  w=1.50u  l=0.13u
 
 * sleep latch, transparent while clk is low
 xmpi1  lat_p    sleep    vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.20u   ; off in sleep, long to leak less
@@ -78,10 +78,15 @@ xmnf2  lat_n    clk      fb_n     vss   sg13_lv_nmos  w=0.15u  l=0.13u
 xmnf1  fb_n     sleep_l  vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u
 
 * clock gate, sleep_l moves only while clk is low
-xmpg1  gclk_p   sleep_l  vdd      vdd   sg13_lv_pmos  w=2.00u  l=0.13u   ; series pair, 0.17 ns clock to gclk at ss_cold
-xmpg2  gclk     clk_n    gclk_p   vdd   sg13_lv_pmos  w=2.00u  l=0.13u
+* gclk drives the clock pins of the 22 sequencer registers, the enable latch and
+* the access gate, 66 fF by the kit's typical Liberty. With a 2 um pair and a 0.5 um
+* pull-down its falling edge took over 4 ns at 0.7 V and ss_cold, so every
+* register's clock inverters switched slowly together. Now it rises in 1.6 ns and
+* falls in 1.0 ns at 0.7 V and ss_cold.
+xmpg1  gclk_p   sleep_l  vdd      vdd   sg13_lv_pmos  w=6.00u  l=0.13u   ; series pair, 10-90% rise 1.1 ns at 0.76 V ss_cold
+xmpg2  gclk     clk_n    gclk_p   vdd   sg13_lv_pmos  w=6.00u  l=0.13u
 xmng1  gclk     sleep_l  vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u   ; holds gclk low in sleep
-xmng2  gclk     clk_n    vss      vss   sg13_lv_nmos  w=0.50u  l=0.13u
+xmng2  gclk     clk_n    vss      vss   sg13_lv_nmos  w=2.00u  l=0.13u   ; 10-90% fall 0.7 ns at 0.76 V ss_cold
 
 * isolation hold-off after wake
 * The hold-off is a fixed delay, so it must stay longer than the vddp ramp at

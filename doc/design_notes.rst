@@ -57,6 +57,17 @@ after clock edges. The cause is a NaN in a Newton iterate of the PSP devices, fr
 does not recover (section 3.1). The benches now start from the operating point and keep the step
 small.
 
+The clock gate in gl_power drove gclk, the clock of the 22 sequencer registers, the enable latch and
+the access gate (66 fF of pins by the kit's typical Liberty), through a series pair of 2 um PMOS and
+a 0.5 um pull-down. In low-power mode this edge was slow: at 0.7 V and ss_cold gclk fell from 0.69 V
+to 0.15 V in 4.4 ns and was still at 0.10 V 6.5 ns after CLK fell, and at 0.76 V and sf_cold it took
+more than 1.5 ns to rise. The clock inverters of all 22 registers then switched slowly together, and
+the low-power runs stalled in or after these edges (section 3.1). The pair is now 6 um, the
+pull-down 2 um and the clock inverter 3/1.5 um. At ss_cold gclk rises in 1.1 ns and falls in 0.7 ns
+(10 to 90%) at 0.76 V, and 1.6 and 1.0 ns at 0.7 V, with CLK to gclk 0.7 to 0.8 ns at 0.76 V
+(pattern_lp deck with gclk saved, runs to 230 ns by hand). pattern_lp prints the slowest gclk edge
+of each run as gclk_edge_ns.
+
 An early gl_well gated its VWWL-side pull-up from a VDD-side node that floated while VDD was
 missing, so VNW stuck at 0.41 V with VWWL first at ss_cold. Gating that device from the VDD rail
 itself and adding the lp_n gate fixed it.
@@ -108,27 +119,68 @@ The benches were changed as follows.
   macro, with every cell held at 0 and the sequencer held in reset by .ic during the operating
   point. This removes the ramp and the wake, which these rows do not test. The operating point
   costs about 1,000 iterations (85 s) of gmin stepping with the .ic held.
-- reltol is 1e-3 (5e-4 for the access time). TMAX is 0.1 ns in fast mode and 0.5 ns in low-power
-  mode, which costs about the same a cycle as 0.2 ns in fast mode, because fewer points are
-  rejected.
+- reltol is 1e-3 (5e-4 for the access time). TMAX is 0.1 ns in fast mode. In low-power mode TMAX
+  is 5 ns, with a breakpoint grid after each clock edge (below).
 - access, power and pattern_lp integrate with gear. pattern_fast and wake integrate with trap,
   because gear stalled in each of them at a fixed instant (pattern_fast at tt at 245.722 ns in the
   falling clock edge of the eighth read, wake at tt at 120.722 ns), while trap ran them to the end.
   In low-power mode trap was worse: pattern_lp with trap stalled at 162 ns (tt), 211 ns (ff_hot),
-  463 ns (sf_cold), 112 ns (fs_hot) and 3.469 us (ss_cold), so that deck keeps gear.
-  A stall is repeatable: the same deck stalls at the same instant, with or without stops, so a deck
-  that finishes once finishes in CI. pattern_lp at ss_cold stalled with both methods, with gear at
-  3.371 us and with trap at 3.469 us, in the first writes of the inverse pattern, where all 16 bits
-  of a word flip. Its 0.7 V run stalled with gear at 3.273 us and with trap at 118 ns. In CI the
-  other corners stalled with gear as well (tt at 0.262 us, ff_hot 1.561 us, sf_cold and fs_hot
-  0.162 us, the second rising edge, where the address first changes), so no corner has a
-  low-power figure yet. With TMAX 0.25 ns the same decks at tt, sf_cold and fs_hot ran the first
-  0.7 us without a stall, but at about 51 s a cycle, which makes a corner about 55 minutes and the
-  ten low-power runs about 550 minutes, more than CI can carry. The low-power deck is therefore
-  kept at TMAX 0.5 ns, and its stalls stay open. Trap moves the access time by +2.9% at fs_hot (3.158 against
-  3.070 ns), which the 2% that the access figure needs does not allow, so the access and power
-  decks keep gear. Bit counts and the wake time (limit 20 ns, 8.2 ns at most) do not need it.
+  463 ns (sf_cold), 112 ns (fs_hot) and 3.469 us (ss_cold), and with the grid below at 322 ns
+  (sf_cold), so that deck keeps gear. A stall is repeatable: the same deck stalls at the same
+  instant, with or without stops, so a deck that finishes once finishes in CI. Trap moves the
+  access time by +2.9% at fs_hot (3.158 against 3.070 ns), which the 2% that the access figure
+  needs does not allow, so the access and power decks keep gear. Bit counts and the wake time
+  (limit 20 ns, 8.2 ns at most) do not need it.
 - sleep and wake start from the settled sleep state with the array preloaded by .ic (section 6).
+
+The low-power stall
+~~~~~~~~~~~~~~~~~~~
+
+With gear and TMAX 0.5 ns every pattern_lp run of the earlier CI stalled (tt at 0.262 us, ff_hot
+1.561 us, sf_cold and fs_hot 0.162 us, ss_cold 3.371 us; at 0.7 V tt 0.163 us, ff_hot 0.212 us,
+sf_cold 0.463 us, fs_hot 0.863 us, ss_cold 3.273 us), and TMAX 0.25 ns, which ran the first 0.7 us
+at tt, sf_cold and fs_hot, cost about 51 s a cycle, 55 minutes a run. The following runs were made
+by hand on the deck that `signoff sim` wrote for sf_cold, with its corner lines and settings
+changed.
+
+- The sf_cold deck was run again with every node saved from 150 ns. It stalled at the same instant,
+  162.126 ns, 2 ns after the second rising edge. In the last accepted step, 0.5 ns long, the
+  internal clock nodes of all 22 sequencer registers rose from 0 to 0.67 V. The next step did not
+  converge: the 1,414 iterations of the last point are 14 attempts of 101 iterations, the most that
+  ngspice allows, with the step cut by 8 each time. The first ended in NaN and the others started
+  from it.
+- A breakpoint grid every 1 ns for 15 ns after each rising edge and 4 ns after each falling edge,
+  with TMAX 5 ns in the quiet rest of the cycle, ran 700 ns at ss_cold, sf_cold and fs_hot without a
+  stall (tt too, with a 0.5 ns grid), at about 1,150 iterations every 100 ns. Over the whole
+  pattern, though, six of the ten runs still stalled: at 0.7 V ss_cold and sf_cold in the second
+  cycle, 6.5 and 7.9 ns after the falling edge, and later at ss_cold (1.627 us), sf_cold (2.120 us)
+  and 0.7 V tt (2.323 us), 10 to 17 ns after a falling edge, and once inside the grid (0.7 V ff_hot,
+  1.612 us, 1.5 ns after a falling edge). A grid of 18 and 10 ns moved the 0.7 V ss_cold stall to
+  0.836 us, 26 ns after a falling edge. rshunt 1 Gohm and cshunt 0.1 fF brought it forward to 116
+  and 118 ns, and trtol 1 ran it past 300 ns (5,804 iterations).
+- At the 0.7 V ss_cold stall (216.6 ns) the saved nodes showed the cause in the circuit: gclk fell
+  from 0.69 V to 0.15 V over 4.4 ns, and the clock nodes of all 22 registers crossed during a 1.1 ns
+  step at the end of it. The clock gate was too weak for its 66 fF (section 2). With the gate
+  resized, the same settings ran the 0.7 V ss_cold deck past 300 ns with 3,404 iterations, where the
+  old gate needed 4,656 to reach the stall at 216.6 ns, and the sf_cold deck with TMAX 0.5 ns and no
+  grid past its old stall at 162 ns to 300 ns. Without the grid the 0.7 V ss_cold deck still
+  stalled, at 170.9 ns, 10.8 ns after a rising edge, so the deck keeps the grid.
+
+With the resized gate and the 15 and 4 ns grid the ten whole-pattern runs by hand (ten to twelve
+runs on the machine) gave the following. tt, ff_hot and fs_hot, each at their low-power supply and
+at 0.7 V, and sf_cold at 0.7 V ran all 64 cycles with no bit error: 71,517 to 77,166 iterations,
+about 1,150 a cycle, and 2,771 to 2,931 s of transient each. Their low-power access times were 6.58
+ns (tt), 3.84 ns (ff_hot), 7.02 ns (fs_hot), and at 0.7 V 11.23, 6.29, 9.19 and 12.93 ns (sf_cold).
+ss_cold stalled at 1.318 us, 7.9 ns after a falling edge, 0.7 V ss_cold at 1.730 us, 19.6 ns after
+one, and sf_cold at 5.012 us, 1.7 ns after one, after 50 cycles and 17 reads with no bit error.
+These runs cost more iterations a cycle than the others, 2,500 to 2,700 against 1,150, at the same
+220 accepted points a cycle, so many Newton attempts failed and were retried with a shorter step. At
+0.76 V and ss_cold the falling edge of a write is followed by the write wordline and its level
+shifter 6 to 9 ns later, the end of the wordline tail at 12.9 ns and the precharge of the bitlines
+at 16 to 17 ns (pattern_lp deck with these nodes saved, run by hand to 300 ns), so the committed
+deck extends the grid to 18 ns after each rising edge and 22 ns after each falling edge. At ss_cold
+its first 700 ns cost 9,420 iterations against 8,467 with the shorter grid. CI runs it at every
+corner (section 3.3).
 
 3.2 Tolerance against a tight run
 ---------------------------------
@@ -243,8 +295,8 @@ with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes,
 30-minute target, and read back every bit. The same deck with gear and TMAX 0.05 ns also finished
 with no bit error, but took 34 minutes (71,466 iterations), and with gear and TMAX 0.1 ns it stalled
 at 245.722 ns. A low-power cycle at TMAX 0.5 ns cost about 1,250 iterations with gear and 2,390 with
-trap (38 s), so the 64-cycle pattern_lp with gear needs about 35 to 45 minutes, over the target, and
-its bench minutes are 60.
+trap (38 s), so the 64-cycle pattern_lp with gear would have needed about 35 to 45 minutes, over the
+target, had it not stalled.
 
 The clean-clone CI of this design ran 505 simulations in 2,256 s of wall time on 8 cores, 196
 minutes of run time in all. The table gives the run time of each bench, as tools/run_times.py
@@ -297,6 +349,15 @@ Three ways to reach 30 minutes were tried and recorded:
 - Fewer devices. The row decoder was rewritten as one gl_row instanced 16 times with the same 996
   devices, which leaves the cost unchanged. The remaining devices are the 1,904 of the array, the
   704 of the sequencer's 22 registers and the block's own periphery, which the design needs.
+
+A fourth attempt, the resized clock gate with the step grid of section 3.1 and TMAX 5 ns, brought a
+low-power cycle to about 1,150 iterations, and seven of the ten runs finished the pattern by hand.
+Each took 2,771 to 2,931 s of transient with ten to twelve runs on 8 cores, about 35 to 40 minutes
+of CPU, still over the 30-minute target, so the bench minutes of pattern_lp are 75, and CI starts
+its runs first. What stands between these runs and 30 minutes is the number of points after the
+edges: about 220 accepted points a cycle at about 5 iterations each, of which the grid forces about
+four in every nanosecond of its windows, and the Newton attempts that fail and are retried at
+ss_cold and sf_cold.
 
 4. Periphery first cuts
 =======================

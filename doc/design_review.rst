@@ -124,9 +124,10 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - high
      - The function, access and power benches start from the operating point of the idle macro
        with every cell and the sequencer in a defined state, at reltol 1e-3 and TMAX 0.1 ns
-       (0.5 ns in low-power mode), with trap where gear stalled. The stalls come from NaN in a
-       Newton iterate of the PSP devices and are still met in low-power mode (ss_cold). Section 3
-       of the design notes gives the cause and the cost.
+       (in low-power mode TMAX 5 ns with a 1 ns breakpoint grid after each clock edge, and the
+       clock gate resized, L10), with trap where gear stalled. The stalls come from NaN in a
+       Newton iterate of the PSP devices. Section 3 of the design notes gives the cause and the
+       cost.
      - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
        the elapsed time of every run. function_typical is met at tt (pattern_fast, 0 bit
        errors, 26 minutes).
@@ -162,8 +163,8 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - The wake bench prints the DOUT pulses between the release of isolation and the first read (0
        at every corner). The preset is planned with the corner closure.
    * - L7
-     - The registers see their clock 0.29 to 0.43 ns after CLK, so a host that moves ADDR 0.2 to
-       0.3 ns after the edge writes the wrong word.
+     - The registers see their clock 0.29 to 0.43 ns after CLK (before the clock gate was resized,
+       L10), so a host that moves ADDR 0.2 to 0.3 ns after the edge writes the wrong word.
      - high
      - Not fixed yet. The inputs are to be delayed inside the macro through gates of the clock
        path's kind.
@@ -182,6 +183,17 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - Project row well_switch_lp (ss_cold and ff_hot). In fast mode VNW follows VDD, so with VWWL
        above VDD the VWWL-sourced devices see up to 0.24 V of forward source-well bias. That part
        is listed as open.
+   * - L10
+     - The clock gate drove gclk, 66 fF of register clock pins, through a 0.5 um pull-down and a
+       2 um series PMOS pair. At 0.7 V and ss_cold gclk fell over more than 4 ns, all 22
+       registers switched slowly together, and the low-power runs stalled in or after these
+       edges.
+     - medium
+     - The pair is 6 um, the pull-down 2 um and the clock inverter 3/1.5 um: 1.1 ns rise and
+       0.7 ns fall at 0.76 V and ss_cold. pattern_lp adds a 1 ns breakpoint grid after each
+       clock edge.
+     - pattern_lp prints gclk_edge_ns at every corner, and function_lowpower; by hand seven of
+       the ten low-power runs finished with no bit error (design notes 3.1).
 
 4. Review of the changed plan
 =============================

@@ -30,6 +30,9 @@ class Sequence:
     tmax_ns: float = 0.1
     reltol: float = 1e-3
     method: str = "gear"
+    grid_ns: float = None               # breakpoint spacing after each clock edge, or None
+    grid_rise_ns: float = 0.0           # length of the breakpoint grid after a rising edge
+    grid_fall_ns: float = 0.0           # and after a falling edge
     notes: dict = field(default_factory=dict)
 
     def edge(self, index):
@@ -48,6 +51,19 @@ class Sequence:
     @property
     def stop_ns(self):
         return self.edge(len(self.cycles) - 1) + self.period_ns
+
+    def breakpoints(self):
+        """Times in ns of the step grid after every clock edge, an empty list without one."""
+        if not self.grid_ns:
+            return []
+        times = []
+        for index in range(len(self.cycles)):
+            rise = self.edge(index) + self.edge_ns
+            for start, length in ((rise, self.grid_rise_ns),
+                                  (rise + self.period_ns / 2, self.grid_fall_ns)):
+                steps = int(round(length / self.grid_ns))
+                times += [start + k * self.grid_ns for k in range(1, steps + 1)]
+        return [t for t in times if t < self.stop_ns]
 
     def expected_reads(self):
         """(cycle index, address, word) of every read, from the words last written."""
@@ -85,8 +101,11 @@ def pattern_fast():
 
 
 def pattern_lp():
+    # TMAX 5 ns for the quiet part of the cycle, with a 1 ns breakpoint grid for 18 ns after
+    # each rising edge and 22 ns after each falling edge, which cover the register, wordline,
+    # level shifter and precharge edges at ss_cold (design notes, section 3.1)
     return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=60.0,
-                    tmax_ns=0.5)
+                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0)
 
 
 def access():

@@ -147,11 +147,35 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def slowest_edge_ns(time, value, vdd):
+    """Longest 10 to 90% rise or 90 to 10% fall of a clock net, in ns.
+
+    Each edge runs from the last crossing of its starting level before it reaches
+    the far one, so a glitch that turns back is not counted as an edge.
+    """
+    low, high = 0.1 * vdd, 0.9 * vdd
+    lengths = []
+    for rising, first, last in ((True, low, high), (False, high, low)):
+        starts = crossings(time, value, first, rising=rising)
+        previous = -np.inf
+        for end in crossings(time, value, last, rising=rising):
+            before = starts[(starts < end) & (starts > previous)]
+            if len(before):
+                lengths.append(end - before[-1])
+            previous = end
+    if not lengths:
+        raise SweepError("the clock net has no complete edge")
+    return max(lengths) / NS
+
+
 def pattern(name, waves):
     sequence = SEQUENCES[name]
     vdd = supply_level(waves, sequence.first_edge_ns * NS)
     errors, results = read_checks(waves, sequence, vdd)
-    return {"errors": errors, "t_access_ns": access_time_ns(results), "vdd_v": vdd}
+    figures = {"errors": errors, "t_access_ns": access_time_ns(results), "vdd_v": vdd}
+    if "v(xm.gclk)" in waves:
+        figures["gclk_edge_ns"] = slowest_edge_ns(waves["time"], waves["v(xm.gclk)"], vdd)
+    return figures
 
 
 def access(waves):
@@ -309,6 +333,8 @@ def main(argv):
         raise SweepError(f"usage: readout BENCH, with BENCH one of {', '.join(SEQUENCES)}")
     name = argv[0]
     columns = {
+        "pattern_fast": ["v(xm.gclk)"],
+        "pattern_lp": ["v(xm.gclk)"],
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],

@@ -89,3 +89,17 @@ def test_missing_and_garbled_files_fail(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(SweepError, match="usage"):
         readout.main(["pattern_slow"])
+
+
+def test_slowest_clock_edge():
+    time = np.arange(0.0, 100 * NS, 0.01 * NS)
+    gclk = ramp(time, 10 * NS, 0, VDD, edge=0.5 * NS) - ramp(time, 30 * NS, 0, VDD, edge=2.0 * NS)
+    # a glitch through the 10% level that turns back is no edge
+    gclk += ramp(time, 60 * NS, 0, 0.3 * VDD) - ramp(time, 61 * NS, 0, 0.3 * VDD)
+    assert readout.slowest_edge_ns(time, gclk, VDD) == pytest.approx(0.8 * 2.0, abs=0.02)
+
+
+def test_a_clock_that_never_moves_fails():
+    time = np.arange(0.0, 10 * NS, 0.01 * NS)
+    with pytest.raises(SweepError, match="no complete edge"):
+        readout.slowest_edge_ns(time, np.zeros_like(time), VDD)

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -106,6 +107,8 @@ def saved(name):
     douts = [f"v(dout{bit})" for bit in range(BITS)]
     common = ["v(clk)", "v(sleep)", "v(vdd)"] + douts
     inner = {
+        "pattern_fast": ["v(xm.gclk)"],
+        "pattern_lp": ["v(xm.gclk)"],
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl5)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
@@ -162,6 +165,23 @@ def deck(name):
     cells = [f"v(xm.xarray.xc{row}_{column}.q)=0" for row in range(16) for column in range(BITS)]
     out += wrap(["v(xm.iso_n)=0"] + cells, ".ic")
     out[-1] = out[-1][:-1]
+    grid = sequence.breakpoints()
+    if grid:
+        out += ["", "* step grid after the clock edges"]
+        out += ["* " + line for line in textwrap.wrap(
+            "This source drives only its resistor. Each corner of its wave is a breakpoint, "
+            "after which ngspice starts the step again at a tenth of the gap to the next one. "
+            f"So for {sequence.grid_rise_ns:g} ns after each rising clock edge and "
+            f"{sequence.grid_fall_ns:g} ns after each falling one the step restarts every "
+            f"{sequence.grid_ns:g} ns and stays below about half a nanosecond, while registers, "
+            "decoders and level shifters switch. In the quiet rest of the cycle it grows to "
+            "TMAX. Without the grid, a 0.5 ns step across the edge of the register clocks "
+            "stalled the run with NaN in a Newton iterate.", 86)]
+        words = ["0n", "0"]
+        for k, time in enumerate(grid):
+            words += [f"{time:.4f}n", "1m" if k % 2 else "0"]
+        out += wrap(words, "vgrid grid 0 pwl(")
+        out.append("rgrid grid 0 1meg")
     if sequence.method == "trap":
         out += ["", "* Trap, because gear stalled in this deck with NaN in a Newton iterate. The bit",
                 "* count does not need gear's accuracy, and TMAX stays short so that trap does",

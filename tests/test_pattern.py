@@ -1,0 +1,32 @@
+# -----------------------------------------------------------------------------
+# test_pattern.py    access sequences and the step grid of the low-power deck
+# -----------------------------------------------------------------------------
+import pytest
+
+from gislatch.pattern import SEQUENCES
+
+
+def test_fast_decks_have_no_grid():
+    for name in ("pattern_fast", "access", "power", "wake", "sleep"):
+        assert SEQUENCES[name].breakpoints() == []
+
+
+def test_low_power_grid_follows_every_edge():
+    sequence = SEQUENCES["pattern_lp"]
+    times = sequence.breakpoints()
+    per_cycle = round(sequence.grid_rise_ns / sequence.grid_ns) \
+        + round(sequence.grid_fall_ns / sequence.grid_ns)
+    assert len(times) == per_cycle * len(sequence.cycles)
+    assert times == sorted(times)
+    assert times[0] == pytest.approx(sequence.first_edge_ns + sequence.edge_ns + sequence.grid_ns)
+    for time in times:
+        after = (time - sequence.first_edge_ns - sequence.edge_ns) % sequence.period_ns
+        half = sequence.period_ns / 2
+        assert 0 < after <= sequence.grid_rise_ns + 1e-9 \
+            or 0 < after - half <= sequence.grid_fall_ns + 1e-9
+    assert times[-1] < sequence.stop_ns
+
+
+def test_quiet_step_is_longer_than_the_grid():
+    sequence = SEQUENCES["pattern_lp"]
+    assert sequence.tmax_ns > sequence.grid_ns

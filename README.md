@@ -32,7 +32,7 @@ The design notes give the cost of each run and the settings behind it.
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 422 mV | at least 200 mV | schematic |
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
 | Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
-| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | no figure, every run stalls (ss_cold at 3.37 of 6.46 us) | 0 | schematic |
+| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp, by hand (design notes 3.1) | tt, ff_hot, fs_hot | 0 bit errors; ss_cold and sf_cold stalled | 0 | schematic |
 | Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.01, 3.91, 2.42, 3.02, 3.07 ns | at most 5 ns | schematic |
 | Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.52, 8.97, 6.85, 8.11, 8.19 ns | at most 20 ns | schematic |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
