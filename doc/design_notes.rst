@@ -182,6 +182,18 @@ deck extends the grid to 18 ns after each rising edge and 22 ns after each falli
 its first 700 ns cost 9,420 iterations against 8,467 with the shorter grid. CI runs it at every
 corner (section 3.3).
 
+In the clean-clone CI of this design (schematic, eight runs on 8 cores) the committed deck ran all
+64 cycles with no bit error at tt, ss_cold, ff_hot and fs_hot, with low-power access times of 6.58,
+13.70, 3.84 and 7.02 ns and a slowest gclk edge of 0.65, 1.12, 0.41 and 0.81 ns. These runs took
+82,884 to 90,107 iterations and 2,921 to 3,242 s each. ss_cold, which stalled at 1.318 us with the
+shorter grid, finished. sf_cold stalled again at 5.012 us, at the same instant as with the shorter
+grid, 1.7 ns after the falling edge of cycle 49, inside the grid, after 141,510 iterations. Its
+cause is not found yet. At 0.7 V all five corners ran the pattern with no bit error
+(stretch_pattern_0v7), with access times of 11.25 ns (tt), 22.41 ns (ss_cold), 6.29 ns (ff_hot),
+12.93 ns (sf_cold) and 9.19 ns (fs_hot), in 80,913 to 91,012 iterations and 3,259 to 3,698 s each.
+The low-power figures come from the CI's waveforms read by gislatch.readout, because signoff reports
+a row as not measured while one of its runs gives no value.
+
 3.2 Tolerance against a tight run
 ---------------------------------
 
@@ -289,6 +301,18 @@ include the operating point (about 85 s).
      - none
      - 22
      - none
+   * - pattern_lp, tt, gear, step grid, resized clock gate (CI)
+     - 64
+     - 87,771
+     - 1,370
+     - 3,105
+     - 49
+   * - pattern_lp, ss_cold, the same (CI)
+     - 64
+     - 90,107
+     - 1,410
+     - 3,242
+     - 51
 
 A fast cycle with gear costs about 1,100 iterations, 6 to 12 an accepted point, and 30 to 36 s, and
 with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes, within the
@@ -298,46 +322,64 @@ at 245.722 ns. A low-power cycle at TMAX 0.5 ns cost about 1,250 iterations with
 trap (38 s), so the 64-cycle pattern_lp with gear would have needed about 35 to 45 minutes, over the
 target, had it not stalled.
 
-The clean-clone CI of this design ran 505 simulations in 2,256 s of wall time on 8 cores, 196
-minutes of run time in all. The table gives the run time of each bench, as tools/run_times.py
-printed it. Every pattern_lp run stalled (section 3.1), most of them early, so a CI in which they
-finish would add about 300 minutes of run time, about 40 minutes of wall time.
+The clean-clone CI of the design before the clock gate was resized ran 505 simulations in 2,256 s of
+wall time on 8 cores, 196 minutes of run time in all, with every pattern_lp run stalled. The CI of
+the present design (commit e133cb1) ran 505 simulations in 6,262 s of wall time, 648 minutes of run
+time, over the 90-minute target: nine of the ten pattern_lp runs finished, each in 49 to 62 minutes,
+and signoff started the five 0.7 V runs only after about 35 minutes. The table gives the run time of
+each bench in both, as tools/run_times.py printed it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes
-     - Longest run, s
+     - Minutes, before
+     - Longest run, s, before
+     - Minutes, now
+     - Longest run, s, now
    * - pattern_fast
      - 1
      - 27.7
      - 1,660
-   * - pattern_lp (every run stalled)
+     - 31.2
+     - 1,873
+   * - pattern_lp
      - 10
-     - 90.3
+     - 90.3 (every run stalled)
      - 1,515
+     - 531.8 (sf_cold stalled)
+     - 3,698
    * - wake
      - 5
      - 36.7
      - 478
+     - 37.2
+     - 484
    * - access
      - 5
      - 27.9
      - 363
+     - 31.7
+     - 390
    * - power
      - 1
      - 10.9
      - 653
+     - 12.1
+     - 724
    * - sleep
      - 1
      - 0.4
      - 25
+     - 0.6
+     - 38
    * - snm, write_margin, write_fast, well_switch
      - 482
      - 2.4
      - 11
+     - 3.1
+     - 14
 
 Three ways to reach 30 minutes were tried and recorded:
 

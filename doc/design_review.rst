@@ -130,7 +130,8 @@ a clean clone. The table lists each finding with the fix and the run that covers
        cost.
      - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
        the elapsed time of every run. function_typical is met at tt (pattern_fast, 0 bit
-       errors, 26 minutes).
+       errors, 31 minutes in CI). pattern_lp finished nine of its ten runs in CI, each in 49 to
+       62 minutes; sf_cold stalls at 5.012 us.
    * - L2
      - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than
        the mismatch spread of the slowest of 256 cells.
@@ -192,8 +193,9 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - The pair is 6 um, the pull-down 2 um and the clock inverter 3/1.5 um: 1.1 ns rise and
        0.7 ns fall at 0.76 V and ss_cold. pattern_lp adds a 1 ns breakpoint grid after each
        clock edge.
-     - pattern_lp prints gclk_edge_ns at every corner, and function_lowpower; by hand seven of
-       the ten low-power runs finished with no bit error (design notes 3.1).
+     - pattern_lp prints gclk_edge_ns: in CI 0.41 to 1.12 ns at the low-power supply and up to
+       1.62 ns at 0.7 V. function_lowpower: 0 bit errors in CI at tt, ss_cold, ff_hot and fs_hot,
+       and at every corner at 0.7 V; sf_cold stalls at 5.012 us and is listed as open.
 
 4. Review of the changed plan
 =============================

@@ -20,25 +20,28 @@ close to the hold margin.
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), each from a `signoff sim` run of the named bench at the named corner
-or from the clean-clone CI run.
+and cparasitic wire loads), from the clean-clone CI run of commit e133cb1 unless the row says
+otherwise. The low-power pattern figures were read from that CI's waveforms by gislatch.readout,
+because signoff reports a row as not measured while one of its runs gives no value.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
 The design notes give the cost of each run and the settings behind it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
 | Read SNM, 0.76 V, mean minus 3 sigma, 40 samples | snm | fs_hot (worst) | 93.6 mV | at least 80 mV | schematic |
-| Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 265 mV | at least 200 mV | schematic |
-| Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | fs_hot | 422 mV | at least 200 mV | schematic |
+| Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot (worst) | 265 mV | at least 200 mV | schematic |
+| Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | sf_cold (worst) | 330 mV | at least 200 mV | schematic |
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
 | Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
-| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp, by hand (design notes 3.1) | tt, ff_hot, fs_hot | 0 bit errors; ss_cold and sf_cold stalled | 0 | schematic |
-| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.01, 3.91, 2.42, 3.02, 3.07 ns | at most 5 ns | schematic |
-| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.52, 8.97, 6.85, 8.11, 8.19 ns | at most 20 ns | schematic |
+| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 5.012 us (0 errors in its 17 reads before) | 0 | schematic |
+| Checkerboard then inverse, low-power mode at 0.7 V (stretch) | pattern_lp | every corner | 0 bit errors | 0 | schematic |
+| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, fs_hot | 6.58, 13.70, 3.84, 7.02 ns; at 0.7 V 11.25, 22.41, 6.29, 12.93 (sf_cold), 9.19 ns | at most 40 ns | schematic |
+| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 2.75, 3.54, 2.21, 2.76, 2.78 ns | at most 5 ns | schematic |
+| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.32, 8.65, 6.73, 7.89, 7.91 ns | at most 20 ns | schematic |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
-| Sleep current, checkerboard stored | sleep | ff_hot | 0.685 uA | at most 1 uA | schematic |
-| Sleep current, all ones stored (outside CI) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
-| Active power, alternating read and write | power | tt | 0.242 mW | at most 0.5 mW | schematic |
+| Sleep current, checkerboard stored | sleep | ff_hot | 0.691 uA | at most 1 uA | schematic |
+| Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
+| Active power, alternating read and write | power | tt | 0.240 mW | at most 0.5 mW | schematic |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
 
 ## Use
