@@ -187,12 +187,27 @@ In the clean-clone CI of this design (schematic, eight runs on 8 cores) the comm
 13.70, 3.84 and 7.02 ns and a slowest gclk edge of 0.65, 1.12, 0.41 and 0.81 ns. These runs took
 82,884 to 90,107 iterations and 2,921 to 3,242 s each. ss_cold, which stalled at 1.318 us with the
 shorter grid, finished. sf_cold stalled again at 5.012 us, at the same instant as with the shorter
-grid, 1.7 ns after the falling edge of cycle 49, inside the grid, after 141,510 iterations. Its
-cause is not found yet. At 0.7 V all five corners ran the pattern with no bit error
+grid, 1.7 ns after the falling edge of cycle 49, inside the grid, after 141,510 iterations. At 0.7 V all five corners ran the pattern with no bit error
 (stretch_pattern_0v7), with access times of 11.25 ns (tt), 22.41 ns (ss_cold), 6.29 ns (ff_hot),
 12.93 ns (sf_cold) and 9.19 ns (fs_hot), in 80,913 to 91,012 iterations and 3,259 to 3,698 s each.
 The low-power figures come from the CI's waveforms read by gislatch.readout, because signoff reports
 a row as not measured while one of its runs gives no value.
+
+The sf_cold stall, found. The CI's sf_cold deck was run again by hand with every node saved from
+5.008 us and stopped at the same instant, 5011.772 ns. CLK falls at 5010.1 ns and gclk reaches 0 V
+by 5011.6 ns. The master latches of the 22 registers then open while ADDR and DIN, which the bench
+changes at the falling edge, have already moved, so the masters of all 16 DQ registers and the row
+registers regenerate together: in the last two accepted steps (0.145 and 0.163 ns) their internal
+nodes moved by 0.2 to 0.4 V each, half of them up and half down, and the clock_delay cell's
+internal node fell from 0.76 to 0.33 V. The next step, 0.33 ns to the grid point at 5012.1 ns,
+crossed the rest of the regeneration, where the latches' loop gain exceeds C/h, and Newton went to
+NaN. The 1 ns grid allows steps of 0.3 to 0.4 ns before each grid point, longer than the
+regeneration of these latches at 0.76 V and slow NMOS.
+
+The committed deck therefore has a 0.5 ns grid for the first 4 ns after each edge, which keeps the
+step below about 0.2 ns there, and the 1 ns grid after it. Over the first 1.06 us by hand it cost
+14,279 iterations against 14,241 at tt and 14,752 against 14,179 at ss_cold at 0.7 V, because the
+latches and the clock nodes hold the step short there anyway.
 
 3.2 Tolerance against a tight run
 ---------------------------------

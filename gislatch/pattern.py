@@ -33,6 +33,8 @@ class Sequence:
     grid_ns: float = None               # breakpoint spacing after each clock edge, or None
     grid_rise_ns: float = 0.0           # length of the breakpoint grid after a rising edge
     grid_fall_ns: float = 0.0           # and after a falling edge
+    fine_ns: float = None               # closer spacing at the start of each grid, or None
+    fine_for_ns: float = 0.0            # for this long after the edge
     notes: dict = field(default_factory=dict)
 
     def edge(self, index):
@@ -61,9 +63,19 @@ class Sequence:
             rise = self.edge(index) + self.edge_ns
             for start, length in ((rise, self.grid_rise_ns),
                                   (rise + self.period_ns / 2, self.grid_fall_ns)):
-                steps = int(round(length / self.grid_ns))
-                times += [start + k * self.grid_ns for k in range(1, steps + 1)]
+                times += [start + after for after in self._grid_offsets(length)]
         return [t for t in times if t < self.stop_ns]
+
+    def _grid_offsets(self, length):
+        """Offsets in ns from the edge: fine_ns apart up to fine_for_ns, then grid_ns apart."""
+        offsets = []
+        fine_end = self.fine_for_ns if self.fine_ns else 0.0
+        if fine_end:
+            steps = int(round(fine_end / self.fine_ns))
+            offsets += [k * self.fine_ns for k in range(1, steps + 1)]
+        steps = int(round((length - fine_end) / self.grid_ns))
+        offsets += [fine_end + k * self.grid_ns for k in range(1, steps + 1)]
+        return [round(after, 6) for after in offsets]
 
     def expected_reads(self):
         """(cycle index, address, word) of every read, from the words last written."""
@@ -103,9 +115,11 @@ def pattern_fast():
 def pattern_lp():
     # TMAX 5 ns for the quiet part of the cycle, with a 1 ns breakpoint grid for 18 ns after
     # each rising edge and 22 ns after each falling edge, which cover the register, wordline,
-    # level shifter and precharge edges at ss_cold (design notes, section 3.1)
+    # level shifter and precharge edges at ss_cold, and a 0.5 ns grid for the first 4 ns, where
+    # the 22 register latches regenerate together (design notes, section 3.1)
     return Sequence("pattern_lp", 100.0, checkerboard_cycles(), first_edge_ns=60.0,
-                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0)
+                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0,
+                    fine_ns=0.5, fine_for_ns=4.0)
 
 
 def access():

@@ -14,11 +14,13 @@ def test_fast_decks_have_no_grid():
 def test_low_power_grid_follows_every_edge():
     sequence = SEQUENCES["pattern_lp"]
     times = sequence.breakpoints()
-    per_cycle = round(sequence.grid_rise_ns / sequence.grid_ns) \
-        + round(sequence.grid_fall_ns / sequence.grid_ns)
+    fine = round(sequence.fine_for_ns / sequence.fine_ns)
+    per_cycle = 2 * fine \
+        + round((sequence.grid_rise_ns - sequence.fine_for_ns) / sequence.grid_ns) \
+        + round((sequence.grid_fall_ns - sequence.fine_for_ns) / sequence.grid_ns)
     assert len(times) == per_cycle * len(sequence.cycles)
     assert times == sorted(times)
-    assert times[0] == pytest.approx(sequence.first_edge_ns + sequence.edge_ns + sequence.grid_ns)
+    assert times[0] == pytest.approx(sequence.first_edge_ns + sequence.edge_ns + sequence.fine_ns)
     for time in times:
         after = (time - sequence.first_edge_ns - sequence.edge_ns) % sequence.period_ns
         half = sequence.period_ns / 2
@@ -30,3 +32,20 @@ def test_low_power_grid_follows_every_edge():
 def test_quiet_step_is_longer_than_the_grid():
     sequence = SEQUENCES["pattern_lp"]
     assert sequence.tmax_ns > sequence.grid_ns
+
+
+def test_grid_is_finer_just_after_each_edge():
+    sequence = SEQUENCES["pattern_lp"]
+    edge = sequence.first_edge_ns + sequence.edge_ns
+    gaps = []
+    previous = edge
+    for time in sequence.breakpoints():
+        if time > edge + sequence.grid_rise_ns + 1e-9:
+            break
+        gaps.append((time - edge, time - previous))
+        previous = time
+    for after, gap in gaps:
+        expected = sequence.fine_ns if after <= sequence.fine_for_ns + 1e-9 else sequence.grid_ns
+        assert gap == pytest.approx(expected)
+    assert gaps[-1][0] == pytest.approx(sequence.grid_rise_ns)
+    assert sequence.fine_ns < sequence.grid_ns

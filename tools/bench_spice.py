@@ -176,7 +176,12 @@ def deck(name):
             f"{sequence.grid_ns:g} ns and stays below about half a nanosecond, while registers, "
             "decoders and level shifters switch. In the quiet rest of the cycle it grows to "
             "TMAX. Without the grid, a 0.5 ns step across the edge of the register clocks "
-            "stalled the run with NaN in a Newton iterate.", 86)]
+            "stalled the run with NaN in a Newton iterate." + (
+                f" For the first {sequence.fine_for_ns:g} ns after each edge the grid is "
+                f"{sequence.fine_ns:g} ns, so the step stays below about 0.2 ns while the "
+                "register latches regenerate together; with the 1 ns grid alone a 0.3 ns "
+                "step across that regeneration stalled the run in the same way."
+                if sequence.fine_ns else ""), 86)]
         words = ["0n", "0"]
         for k, time in enumerate(grid):
             words += [f"{time:.4f}n", "1m" if k % 2 else "0"]
