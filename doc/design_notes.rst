@@ -209,6 +209,15 @@ step below about 0.2 ns there, and the 1 ns grid after it. Over the first 1.06 u
 14,279 iterations against 14,241 at tt and 14,752 against 14,179 at ss_cold at 0.7 V, because the
 latches and the clock nodes hold the step short there anyway.
 
+In the clean-clone CI of this deck (commit 8a05874, schematic) all five low-power runs ran the 64
+cycles with no bit error, so function_lowpower is met at every corner, sf_cold included, with
+low-power access times of 6.58 ns (tt), 13.70 ns (ss_cold), 3.79 ns (ff_hot), 8.85 ns (sf_cold) and
+6.94 ns (fs_hot). At 0.7 V tt, ss_cold, ff_hot and fs_hot ran with no bit error (11.20, 22.35, 6.24
+and 9.22 ns), but sf_cold stalled at 4.270 us, 9.4 ns after the rising edge of a write, in the 1 ns
+part of the grid, after 127,544 iterations. That run had finished with no bit error in the CI of
+commit e133cb1, with the 1 ns grid alone, so a stall is still a matter of where a step falls: its
+nodes were not saved, and it is listed in signoff/pending as stretch-0v7-sf-cold.
+
 3.2 Tolerance against a tight run
 ---------------------------------
 
@@ -328,6 +337,18 @@ include the operating point (about 85 s).
      - 1,410
      - 3,242
      - 51
+   * - pattern_lp, tt, 0.5 ns grid for 4 ns after each edge (CI, commit 8a05874)
+     - 64
+     - 90,677
+     - 1,420
+     - 2,520
+     - 39
+   * - pattern_lp, ss_cold, the same (CI, commit 8a05874)
+     - 64
+     - 95,493
+     - 1,490
+     - 2,657
+     - 42
 
 A fast cycle with gear costs about 1,100 iterations, 6 to 12 an accepted point, and 30 to 36 s, and
 with trap about 800 iterations and 24 s. pattern_fast with trap took 26 minutes, within the
@@ -410,8 +431,20 @@ Three ways to reach 30 minutes were tried and recorded:
 A fourth attempt, the resized clock gate with the step grid of section 3.1 and TMAX 5 ns, brought a
 low-power cycle to about 1,150 iterations, and seven of the ten runs finished the pattern by hand.
 Each took 2,771 to 2,931 s of transient with ten to twelve runs on 8 cores, about 35 to 40 minutes
-of CPU, still over the 30-minute target, so the bench minutes of pattern_lp are 75, and CI starts
-its runs first. What stands between these runs and 30 minutes is the number of points after the
+of CPU, still over the 30-minute target, so the bench minutes of pattern_lp are 75.
+
+In the CI of commit 8a05874, with the 0.5 ns grid at the start of each window, the ten pattern_lp
+runs took 2,324 to 2,657 s each (85,140 to 95,493 iterations, about 27 ms an iteration with only CI
+on the machine, against about 35 ms in the CI of e133cb1), 404 minutes in all, and CI took 4,839 s,
+within its 90 minutes. signoff takes the runs in the order of the specification's rows, so the five
+0.76 V runs start at once and the five 0.7 V runs follow the other benches and the first 0.76 V
+runs to finish, about 27 to 42 minutes in. With ten pattern_lp runs on eight cores two of them
+always follow each other on one core, so CI cannot take less than about twice the shortest
+pattern_lp run. Measured by hand, over the first 1.06 us at tt: windows shortened to 10 and 12 ns
+cost 12,765 iterations against 14,241, but at ss_cold the windows must reach the precharge 16 to 17
+ns after a falling edge; reltol 2e-3 stalled the 0.7 V ss_cold deck at 136 ns; rshunt 1e12 cut the
+operating point from 1,094 to 450 iterations (100 to 41 s) and did not move the first 70 ns of the
+transient, a saving not taken yet because it changes every later step of every run. What stands between these runs and 30 minutes is the number of points after the
 edges: about 220 accepted points a cycle at about 5 iterations each, of which the grid forces about
 four in every nanosecond of its windows, and the Newton attempts that fail and are retried at
 ss_cold and sf_cold.

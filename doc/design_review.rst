@@ -130,8 +130,9 @@ a clean clone. The table lists each finding with the fix and the run that covers
        cost.
      - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
        the elapsed time of every run. function_typical is met at tt (pattern_fast, 0 bit
-       errors, 31 minutes in CI). pattern_lp finished nine of its ten runs in CI, each in 49 to
-       62 minutes; sf_cold stalls at 5.012 us.
+       errors, 25 minutes in CI). pattern_lp finished nine of its ten runs in CI (commit
+       8a05874), each in 39 to 44 minutes, and CI took 4,839 s; sf_cold at 0.7 V stalls at
+       4.270 us (listed as stretch-0v7-sf-cold).
    * - L2
      - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than
        the mismatch spread of the slowest of 256 cells.
@@ -192,10 +193,13 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - medium
      - The pair is 6 um, the pull-down 2 um and the clock inverter 3/1.5 um: 1.1 ns rise and
        0.7 ns fall at 0.76 V and ss_cold. pattern_lp adds a 1 ns breakpoint grid after each
-       clock edge.
-     - pattern_lp prints gclk_edge_ns: in CI 0.41 to 1.12 ns at the low-power supply and up to
-       1.62 ns at 0.7 V. function_lowpower: 0 bit errors in CI at tt, ss_cold, ff_hot and fs_hot,
-       and at every corner at 0.7 V; sf_cold stalls at 5.012 us and is listed as open.
+       clock edge, 0.5 ns for its first 4 ns, where the register latches regenerate together
+       (the sf_cold stall at 5.012 us, design notes 3.1).
+     - pattern_lp prints gclk_edge_ns: in CI (commit 8a05874) 0.41 to 1.16 ns at the low-power supply
+       and up to 1.69 ns at 0.7 V. function_lowpower: 0 bit errors in CI at tt, ss_cold, ff_hot and fs_hot,
+       and at every corner at 0.7 V; sf_cold stalled at 5.012 us. With the 0.5 ns grid (CI,
+       commit 8a05874) function_lowpower has 0 bit errors at every corner; at 0.7 V sf_cold
+       stalls at 4.270 us and is listed as open.
 
 4. Review of the changed plan
 =============================
