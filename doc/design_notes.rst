@@ -187,7 +187,8 @@ In the clean-clone CI of this design (schematic, eight runs on 8 cores) the comm
 13.70, 3.84 and 7.02 ns and a slowest gclk edge of 0.65, 1.12, 0.41 and 0.81 ns. These runs took
 82,884 to 90,107 iterations and 2,921 to 3,242 s each. ss_cold, which stalled at 1.318 us with the
 shorter grid, finished. sf_cold stalled again at 5.012 us, at the same instant as with the shorter
-grid, 1.7 ns after the falling edge of cycle 49, inside the grid, after 141,510 iterations. At 0.7 V all five corners ran the pattern with no bit error
+grid, 1.7 ns after the falling edge of cycle 49, inside the grid, after 141,510 iterations. At
+0.7 V all five corners ran the pattern with no bit error
 (stretch_pattern_0v7), with access times of 11.25 ns (tt), 22.41 ns (ss_cold), 6.29 ns (ff_hot),
 12.93 ns (sf_cold) and 9.19 ns (fs_hot), in 80,913 to 91,012 iterations and 3,259 to 3,698 s each.
 The low-power figures come from the CI's waveforms read by gislatch.readout, because signoff reports
@@ -434,17 +435,22 @@ Each took 2,771 to 2,931 s of transient with ten to twelve runs on 8 cores, abou
 of CPU, still over the 30-minute target, so the bench minutes of pattern_lp are 75.
 
 In the CI of commit 8a05874, with the 0.5 ns grid at the start of each window, the ten pattern_lp
-runs took 2,324 to 2,657 s each (85,140 to 95,493 iterations, about 27 ms an iteration with only CI
-on the machine, against about 35 ms in the CI of e133cb1), 404 minutes in all, and CI took 4,839 s,
-within its 90 minutes. signoff takes the runs in the order of the specification's rows, so the five
+runs that finished took 2,324 to 2,657 s each (85,140 to 95,493 iterations, about 27 ms an
+iteration, against about 35 ms in the CI of e133cb1), the stalled 0.7 V sf_cold run 1,763 s
+(127,544 iterations), 404 minutes in all, and CI took 4,839 s, within its 90 minutes. The CI of
+commit 13e610c, which changes only documents and signoff/pending, gave the same figures run for run
+and took 4,641 s. signoff takes the runs in the order of the specification's rows, so the five
 0.76 V runs start at once and the five 0.7 V runs follow the other benches and the first 0.76 V
-runs to finish, about 27 to 42 minutes in. With ten pattern_lp runs on eight cores two of them
+runs to finish, 25 to 38 minutes in (CI of commit 13e610c). With ten pattern_lp runs on eight
+cores two of them
 always follow each other on one core, so CI cannot take less than about twice the shortest
 pattern_lp run. Measured by hand, over the first 1.06 us at tt: windows shortened to 10 and 12 ns
 cost 12,765 iterations against 14,241, but at ss_cold the windows must reach the precharge 16 to 17
 ns after a falling edge; reltol 2e-3 stalled the 0.7 V ss_cold deck at 136 ns; rshunt 1e12 cut the
 operating point from 1,094 to 450 iterations (100 to 41 s) and did not move the first 70 ns of the
-transient, a saving not taken yet because it changes every later step of every run. What stands between these runs and 30 minutes is the number of points after the
+transient, a saving not taken yet because it changes every later step of every run.
+
+What stands between these runs and 30 minutes is the number of points after the
 edges: about 220 accepted points a cycle at about 5 iterations each, of which the grid forces about
 four in every nanosecond of its windows, and the Newton attempts that fail and are retried at
 ss_cold and sf_cold.

@@ -197,7 +197,8 @@ a clean clone. The table lists each finding with the fix and the run that covers
        (the sf_cold stall at 5.012 us, design notes 3.1).
      - pattern_lp prints gclk_edge_ns: in CI (commit 8a05874) 0.41 to 1.16 ns at the low-power supply
        and up to 1.69 ns at 0.7 V. function_lowpower: 0 bit errors in CI at tt, ss_cold, ff_hot and fs_hot,
-       and at every corner at 0.7 V; sf_cold stalled at 5.012 us. With the 0.5 ns grid (CI,
+       and stretch_pattern_0v7 0 bit errors at every corner at 0.7 V (commit e133cb1);
+       sf_cold stalled at 5.012 us. With the 0.5 ns grid (CI,
        commit 8a05874) function_lowpower has 0 bit errors at every corner; at 0.7 V sf_cold
        stalls at 4.270 us and is listed as open.
 
