@@ -247,3 +247,64 @@ kit's mismatch coefficients. The table gives the findings.
      - medium
      - Not fixed yet (as L6).
      - The wake bench prints the DOUT pulses after the release of isolation.
+
+5. Review of the changed budget and of the 0.7 V row
+====================================================
+
+The run budget was recounted from the measured runs of the macro, and the 0.7 V stretch row was
+moved from a transistor run in CI to the real-number model, with the transistor run kept as a make
+target whose results are recorded. The table gives the findings of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The budget divided the serial steps (build, tests, flow, DRC, LVS and extraction) by 8. With
+       them counted in series and the 0.7 V pattern on transistors, two 52-minute pattern_lp runs
+       on one core took CI to about 124 minutes.
+     - high
+     - The serial steps (about 20 minutes) are added to the parallel sum divided by 8, the longest
+       run is checked against the total, and the five pattern_lp runs start first. The 0.7 V
+       pattern leaves CI.
+     - CI prints its wall time and the CPU time of every run (tools/run_times.py). The design notes
+       (section 3.4) set each bench's CPU minutes beside its row of the budget.
+   * - M2
+     - pattern_fast, wake, the extracted core's added load, the model_pattern block runs, the cell
+       runs and the drawn-core checks were left out of the budget or counted low.
+     - medium
+     - A budget table with the upper end of every bench, about 680 CPU-minutes. A bench over its
+       row is made cheaper, and its row is never weakened.
+     - As M1. The rows of benches that are not built yet have no measured figure.
+   * - M3
+     - A fault reruns its row at every corner, so the circuit fault that must move a model figure
+       costs the model bench and its transistor read at five corners, about 40 CPU-minutes, which
+       the budget did not hold.
+     - medium
+     - 50 CPU-minutes are set aside for faults. That fault is aimed at model_agreement, the other
+       faults at short benches and the layout fault at the drawn core.
+     - Not run yet. No fault is built (signoff/pending, fault-*).
+   * - M4
+     - model_agreement compares the model with the transistors only in fast mode at 1.08 V. At
+       0.7 V the read rests on the keeper, the low-power replica load and a sense trip near
+       Vtn plus Vtp, so a model result of 0 bit errors would have nothing behind it.
+     - medium
+     - model_pattern also reads one word on transistors at 0.7 V at the same corner and prints the
+       model's access error, which a project row holds within 15% at every corner.
+     - Not run yet. The model is not built (signoff/pending, model). The transistor pattern at
+       0.7 V (make pattern-0v7) is recorded in the design notes (section 3.5) for comparison.
+   * - M5
+     - With one nominal figure a block and corner, every column fails together or none does,
+       while at 0.7 V bits fail through races and blocks that stop working.
+     - medium
+     - The model takes its margins from block runs at 0.7 V (sequencer phase edges, level shifter
+       and wordline driver, a cell write with those edges, a three-column slice reading 0 and 1,
+       the replica column and its sense). A bit is wrong where any of its margins is negative,
+       and every margin is printed.
+     - Not run yet (model). make pattern-0v7 gives the transistor figures beside which the
+       margins will be read.

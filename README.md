@@ -47,15 +47,16 @@ The design notes give the cost of each run and the settings behind it.
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS
-is signed off.
+ngspice, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. The first make target that needs Python makes a virtual environment in
+build/venv from requirements.txt, so a fresh clone needs no other set-up.
 
-Run the macro's pattern at the typical corner, and the all-ones sleep current that is recorded
-outside CI:
-
-    make pattern
-    make sleep-ones
-
-Run the tests (pytest, then the whole sign-off):
+Run the tests (pytest, then the whole sign-off), and the macro's pattern at the typical corner:
 
     make test
+    make pattern
+
+Two records are too long for CI and are made by hand, and their results are kept in the design
+notes. `make pattern-0v7` runs the low-power pattern at 0.7 V on transistors at the five corners
+(five runs side by side, about an hour each), and `make sleep-ones` the sleep current with all ones
+stored.
