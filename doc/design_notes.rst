@@ -216,8 +216,8 @@ low-power access times of 6.58 ns (tt), 13.70 ns (ss_cold), 3.79 ns (ff_hot), 8.
 6.94 ns (fs_hot). At 0.7 V tt, ss_cold, ff_hot and fs_hot ran with no bit error (11.20, 22.35, 6.24
 and 9.22 ns), but sf_cold stalled at 4.270 us, 9.4 ns after the rising edge of a write, in the 1 ns
 part of the grid, after 127,544 iterations. That run had finished with no bit error in the CI of
-commit e133cb1, with the 1 ns grid alone, so a stall is still a matter of where a step falls: its
-nodes were not saved, and it is listed in signoff/pending as stretch-0v7-sf-cold.
+commit e133cb1, with the 1 ns grid alone, so a stall is still a matter of where a step falls.
+Section 3.5 gives its cause.
 
 3.2 Tolerance against a tight run
 ---------------------------------
@@ -454,6 +454,186 @@ What stands between these runs and 30 minutes is the number of points after the
 edges: about 220 accepted points a cycle at about 5 iterations each, of which the grid forces about
 four in every nanosecond of its windows, and the Newton attempts that fail and are retried at
 ss_cold and sf_cold.
+
+3.4 Run budget
+--------------
+
+CI is budgeted in CPU-minutes at the upper end of each measured run. The serial steps (build, tests,
+and later the flow, DRC, LVS and extraction, about 20 minutes) are added to the parallel sum divided
+by 8, and the longest run is checked against the whole. With every part of the specification built
+the budget is about 680 CPU-minutes, so CI would take about 20 + 680 / 8 = 105 minutes. A bench
+over its row is made cheaper, and its row is never weakened.
+
+The table sets each bench's CPU minutes in the clean-clone CI of commit bb16569 (schematic, empty
+HOME, eight workers on 8 cores, with one hand run at the lowest priority beside them) beside its row
+of the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Budget, CPU-minutes
+     - CI, CPU-minutes
+     - Longest run in CI
+   * - pattern_fast
+     - 1
+     - 38
+     - 27.3
+     - 1,635 s
+   * - pattern_lp, 0.76 to 0.84 V
+     - 5
+     - 220
+     - 225.2
+     - 2,837 s
+   * - access
+     - 5
+     - 35
+     - 27.0
+     - 355 s
+   * - wake
+     - 5
+     - 50
+     - 34.5
+     - 465 s
+   * - power and sleep (sleep_ones runs outside CI)
+     - 2
+     - 14
+     - 10.2
+     - 575 s
+   * - snm, write_margin, write_fast, well_switch
+     - 482
+     - 20
+     - 2.6
+     - 10 s
+   * - Read path under mismatch
+     - 160
+     - 50
+     - not built
+     -
+   * - Hold at the CLK pin
+     - 4
+     - 25
+     - not built
+     -
+   * - Wake-timing variants, one corner
+     - 5
+     - 35
+     - not built
+     -
+   * - model
+     - 5
+     - 40
+     - not built
+     -
+   * - model_pattern
+     - 5
+     - 35
+     - not built
+     -
+   * - Extracted core, added load on every macro run
+     -
+     - 70
+     - not built
+     -
+   * - Planted faults
+     -
+     - 50
+     - not built
+     -
+   * - Total
+     - 500 in CI
+     - about 680
+     - 326.8
+     -
+
+pattern_lp is 5.2 CPU-minutes (2.4%) over its row in this CI. Its iteration counts equal those of
+the CI of commit 8a05874 run for run (95,493 at ss_cold), where the five runs took 2,324 to 2,657 s,
+so the excess is the cost of an iteration on a loaded machine (29.7 ms at ss_cold against 27.8 ms),
+not more work. The row stays at 44 CPU-minutes a run, and the bench is the first to be made cheaper.
+
+The CI took 2,848 s of wall time, of which the sign-off took 2,838 s, within the 90 minutes that
+the project aims at. signoff started the five pattern_lp runs together with pattern_fast and two
+access runs in its first second, and the longest of them, ss_cold at 2,837 s, set the wall time. A
+fresh clone with an empty HOME ran `make test`, which made build/venv from requirements.txt, passed
+pytest (47 tests) and started the sign-off, where it was stopped by hand, since the whole of it is
+the run of .ci/run above.
+
+3.5 The 0.7 V pattern
+---------------------
+
+On transistors the 0.7 V pattern costs five runs of 34 to 48 CPU-minutes, about 215 in all. With
+the parts of the specification that are not built yet counted in, CI would need about 133 minutes
+with these runs in it, past its limit of 120 (section 3.4). The specification sends records too long
+for CI to the model and makes longer sweeps make targets whose results are recorded. The stretch row
+stretch_pattern_0v7 therefore reads model_pattern.errors, the real-number model at 0.7 V fed by block
+runs at the same corner, and the transistor run is `make pattern-0v7`. No limit changed.
+
+A model that counts 0 bit errors at 0.7 V must be checked there, because at 0.7 V the read rests on
+the keeper, the low-power replica load and a sense trip near Vtn plus Vtp. Two things will check it,
+and neither is built yet (signoff/pending, model):
+
+- model_pattern reads one word on transistors at 0.7 V at the row's corner and prints the model's
+  access error, which a project row holds within 15% at every corner.
+- The model takes a margin for every race and block that can fail at 0.7 V from a block run at that
+  corner (the sequencer's phase edges, the level shifter and wordline driver, a cell write with those
+  edges, a bitline reading 1 between two falling neighbours, the replica against the slowest data
+  bitline), and counts a bit as wrong where any of its margins is negative. Its count is then
+  compared with the record below, corner by corner.
+
+The table gives `make pattern-0v7` run on commit e08fc17, whose netlists and pattern_lp deck are
+those of commit 5bc9238 (schematic, five runs side by side on 8 cores with one more beside them).
+The access time is the slowest DOUT edge of any read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors
+     - Access
+     - Iterations
+     - CPU seconds
+   * - tt
+     - 0
+     - 11.20 ns
+     - 90,320
+     - 2,738
+   * - ss_cold
+     - 0
+     - 22.35 ns
+     - 94,787
+     - 2,885
+   * - ff_hot
+     - 0
+     - 6.24 ns
+     - 85,140
+     - 2,580
+   * - sf_cold
+     - stalled at 4,269.5 ns in cycle 42 of 64, 0 in the 16 reads before it
+     - 12.94 ns over those reads
+     - 127,544
+     - 2,037
+   * - fs_hot
+     - 0
+     - 9.22 ns
+     - 86,814
+     - 2,654
+
+Every figure equals that of the CI of commit 8a05874 for the same run, the sf_cold stall included.
+The sf_cold count before the stall was read from that run's waveform file with the functions of
+gislatch.readout, because the bench's own readout needs the whole pattern.
+
+The sf_cold stall was found as the 0.76 V one in section 3.1. The deck was run again by hand with
+every node saved from 4,255 ns, and it stopped at the same instant after the same 127,544
+iterations. Cycle 42 writes 0xAAAA to word 10, and at 0.7 V and sf_cold its phases are slow. CLK
+rises at 4,260.1 ns, gclk at 4,261.0 ns and the write-driver enable at 4,265.3 ns. W10 falls, which
+opens the feedback of row 10, by 4,266.9 ns, and the write wordline of row 10 rises through its level
+shifter from 4,268.2 to 4,269.1 ns. Q of the eight cells written to 1 then rises through T1 to
+0.55 V, and their INV1 outputs fall together, from 0.59 to 0.40 V and then to 0.17 V in the last two
+accepted steps (0.19 and 0.18 ns), while the inner node of the wordline-tail delay cell falls from
+0.82 to 0.25 V. The next step failed, and Newton went to NaN as in section 3.1. The write flips
+every cell correctly, but 9.4 ns after the rising edge, past the first 4 ns of the grid, where the
+1 ns grid lets a step grow to about 0.2 ns.
 
 4. Periphery first cuts
 =======================

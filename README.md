@@ -20,9 +20,9 @@ close to the hold margin.
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from the clean-clone CI run of commit 8a05874 unless the row says
-otherwise. The 0.7 V pattern figures were read from that CI's waveforms by gislatch.readout,
-because signoff reports a row as not measured while one of its runs gives no value.
+and cparasitic wire loads), from the clean-clone CI run of commit bb16569 unless the row says
+otherwise. The 0.7 V pattern is a record made outside CI by `make pattern-0v7` (design notes,
+section 3.5). In CI its stretch row reads the real-number model, which is not built yet.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
 The design notes give the cost of each run and the settings behind it.
 
@@ -34,8 +34,8 @@ The design notes give the cost of each run and the settings behind it.
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
 | Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
 | Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | 0 bit errors | 0 | schematic |
-| Checkerboard then inverse, low-power mode at 0.7 V (stretch) | pattern_lp | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 4.270 us (0 bit errors there in the CI of commit e133cb1) | 0 | schematic |
-| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 6.58, 13.70, 3.79, 8.85, 6.94 ns; at 0.7 V 11.20, 22.35, 6.24, 9.22 ns (tt, ss_cold, ff_hot, fs_hot) | at most 40 ns | schematic |
+| Checkerboard then inverse, low-power mode at 0.7 V (stretch) | make pattern-0v7, commit e08fc17 | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 4.270 us in cycle 42, with 0 bit errors in the 16 reads before it | 0 | schematic |
+| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 6.58, 13.70, 3.79, 8.85, 6.94 ns; at 0.7 V (make pattern-0v7) 11.20, 22.35, 6.24, 12.94, 9.22 ns, sf_cold over the reads before its stall | at most 40 ns | schematic |
 | Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 2.75, 3.54, 2.21, 2.76, 2.78 ns | at most 5 ns | schematic |
 | Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.32, 8.65, 6.73, 7.89, 7.91 ns | at most 20 ns | schematic |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
