@@ -464,9 +464,8 @@ by 8, and the longest run is checked against the whole. With every part of the s
 the budget is about 680 CPU-minutes, so CI would take about 20 + 680 / 8 = 105 minutes. A bench
 over its row is made cheaper, and its row is never weakened.
 
-The table sets each bench's CPU minutes in the clean-clone CI of commit bb16569 (schematic, empty
-HOME, eight workers on 8 cores, with one hand run at the lowest priority beside them) beside its row
-of the budget.
+The table sets each bench's CPU minutes in the clean-clone CI of commit a2b72e8 (schematic, empty
+HOME, eight workers on 8 cores and nothing else on the machine) beside its row of the budget.
 
 .. list-table::
    :header-rows: 1
@@ -479,33 +478,33 @@ of the budget.
    * - pattern_fast
      - 1
      - 38
-     - 27.3
-     - 1,635 s
+     - 27.1
+     - 1,625 s
    * - pattern_lp, 0.76 to 0.84 V
      - 5
      - 220
-     - 225.2
-     - 2,837 s
+     - 240.6
+     - 3,040 s
    * - access
      - 5
      - 35
-     - 27.0
-     - 355 s
+     - 26.5
+     - 340 s
    * - wake
      - 5
      - 50
-     - 34.5
-     - 465 s
+     - 35.7
+     - 456 s
    * - power and sleep (sleep_ones runs outside CI)
      - 2
      - 14
-     - 10.2
-     - 575 s
+     - 11.8
+     - 677 s
    * - snm, write_margin, write_fast, well_switch
      - 482
      - 20
-     - 2.6
-     - 10 s
+     - 2.4
+     - 9 s
    * - Read path under mismatch
      - 160
      - 50
@@ -544,20 +543,26 @@ of the budget.
    * - Total
      - 500 in CI
      - about 680
-     - 326.8
+     - 344.0
      -
 
-pattern_lp is 5.2 CPU-minutes (2.4%) over its row in this CI. Its iteration counts equal those of
-the CI of commit 8a05874 run for run (95,493 at ss_cold), where the five runs took 2,324 to 2,657 s,
-so the excess is the cost of an iteration on a loaded machine (29.7 ms at ss_cold against 27.8 ms),
-not more work. The row stays at 44 CPU-minutes a run, and the bench is the first to be made cheaper.
+pattern_lp is over its row, 240.6 CPU-minutes against 220, and its longest run, 51 minutes at
+ss_cold, is over the 44 of a run. Its iteration counts are the same in every CI of this deck (95,493
+at ss_cold), but an iteration took 27.8 ms in the CI of commit 8a05874, 29.7 ms in that of commit
+bb16569 (one hand run beside it at the lowest priority, 225.2 CPU-minutes) and 31.8 ms in that of
+a2b72e8, so the same work costs up to 14% more from one CI to the next on this machine. The row is
+not changed. The bench is the one to make cheaper next (section 3.3 lists what was measured), and
+it stays in signoff/pending as runtime-30min.
 
-The CI took 2,848 s of wall time, of which the sign-off took 2,838 s, within the 90 minutes that
+The CI took 3,052 s of wall time, of which the sign-off took 3,040 s, within the 90 minutes that
 the project aims at. signoff started the five pattern_lp runs together with pattern_fast and two
-access runs in its first second, and the longest of them, ss_cold at 2,837 s, set the wall time. A
-fresh clone with an empty HOME ran `make test`, which made build/venv from requirements.txt, passed
-pytest (47 tests) and started the sign-off, where it was stopped by hand, since the whole of it is
-the run of .ci/run above.
+access runs in its first second, and the longest of them, ss_cold at 3,040 s, set the wall time.
+The CI of commit bb16569 gave the same figures in 2,848 s but ended SIGNOFF FAIL, because the
+stretch row stretch_pattern_0v7 stood in signoff/pending under its signoff key. signoff prints a
+stretch row whose bench is missing as not measured and fails nothing under it, so the pending row
+now has a project key. A fresh clone with an empty HOME ran `make test`, which made build/venv from
+requirements.txt, passed pytest (47 tests) and started the sign-off, where it was stopped by hand,
+since the whole of it is the run of .ci/run above.
 
 3.5 The 0.7 V pattern
 ---------------------
@@ -634,6 +639,14 @@ accepted steps (0.19 and 0.18 ns), while the inner node of the wordline-tail del
 0.82 to 0.25 V. The next step failed, and Newton went to NaN as in section 3.1. The write flips
 every cell correctly, but 9.4 ns after the rising edge, past the first 4 ns of the grid, where the
 1 ns grid lets a step grow to about 0.2 ns.
+
+The same deck with the 0.5 ns grid extended to 12 ns after each rising edge, which covers the write
+wordline at 0.7 V, was run once by hand at sf_cold beside the CI of commit bb16569, at the lowest
+priority. It ran all 64 cycles with no bit error and a low-power access of 12.92 ns, in 97,666
+iterations and about 45 CPU-minutes, so the stall is the step and not the circuit. The committed
+deck keeps the 4 ns fine grid, because the longer one adds eight points to every rising edge of
+every pattern_lp run in CI, which is already at its row of the budget (section 3.4), and the record
+above stands as made.
 
 4. Periphery first cuts
 =======================

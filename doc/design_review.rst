@@ -130,8 +130,8 @@ a clean clone. The table lists each finding with the fix and the run that covers
        cost.
      - CI runs every whole-macro bench at every corner it names, and tools/run_times.py prints
        the elapsed time of every run. function_typical is met at tt (pattern_fast, 0 bit
-       errors, 27 minutes in CI). pattern_lp ran its five runs in the CI of commit bb16569,
-       each in 43 to 47 minutes, and CI took 2,848 s. The 0.7 V pattern left CI (M1), and its
+       errors, 27 minutes in CI). pattern_lp ran its five runs in the CI of commit a2b72e8,
+       each in 46 to 51 minutes, and CI took 3,052 s. The 0.7 V pattern left CI (M1), and its
        sf_cold stall at 4.270 us is explained in the design notes (section 3.5).
    * - L2
      - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than

@@ -20,7 +20,7 @@ close to the hold margin.
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from the clean-clone CI run of commit bb16569 unless the row says
+and cparasitic wire loads), from the clean-clone CI run of commit a2b72e8 unless the row says
 otherwise. The 0.7 V pattern is a record made outside CI by `make pattern-0v7` (design notes,
 section 3.5). In CI its stretch row reads the real-number model, which is not built yet.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
