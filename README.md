@@ -58,5 +58,5 @@ Run the tests (pytest, then the whole sign-off), and the macro's pattern at the 
 
 Two records are too long for CI and are made by hand, and their results are kept in the design
 notes. `make pattern-0v7` runs the low-power pattern at 0.7 V on transistors at the five corners
-(five runs side by side, about an hour each), and `make sleep-ones` the sleep current with all ones
+(five runs side by side, 34 to 48 minutes each), and `make sleep-ones` the sleep current with all ones
 stored.
