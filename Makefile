@@ -8,12 +8,15 @@ CONFIG  := signoff/gislatch.toml
 CORNER  ?= tt
 BENCH   ?= pattern_fast
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+CROSSING_CONFIG := tools/crossings.toml
+CROSSING_CORES  ?= 1
 
 GENERATED := cells/gl_array.sp cells/gl_macro.sp cells/gl_sequencer.sp \
              benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
-             benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp
+             benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp \
+             benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp
 
-.PHONY: all venv netlists sequencer check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones pending clean
+.PHONY: all venv netlists sequencer check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones crossings pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -68,6 +71,34 @@ pattern-0v7: venv
 # sleep current with all ones stored, run outside CI and recorded
 sleep-ones: venv
 	$(SIGNOFF) sim $(CONFIG) sleep_ones --corner ff_hot
+
+# block benches at the crossings of the ranges, a record outside CI
+# level_shift and well_switch set their own supplies, and signoff runs such a
+# deck at one corner a call. snm, write_margin and write_fast run from the
+# locked configuration with their supplies moved, so that their own rows and
+# sample statistics judge them.
+crossings: venv
+	status=0; \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) bitcell_vt --corner ss_cold_high,ff_hot_low \
+	    -j $(CROSSING_CORES) --out build/crossings/bitcell_vt || status=1; \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) column sense sequencer_tt write_fast \
+	    --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs \
+	    -j $(CROSSING_CORES) --out build/crossings/timing || status=1; \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) header rows_sleep \
+	    --corner ss_cold_high,ff_hot_low,ss_cold_vdd_high,ss_cold_vwwl_high,ff_hot_vdd_high,ff_hot_vwwl_high,ss_cold_bcs,ff_hot_wcs \
+	    -j $(CROSSING_CORES) --out build/crossings/rails || status=1; \
+	for corner in ss_cold_bcs ff_hot_wcs; do \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) level_shift well_switch --corner $$corner \
+	        -j $(CROSSING_CORES) --out build/crossings/shifters_$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) snm --corner ss_cold,ff_hot --at vdd=0.84,1.08,1.32 --samples 10 \
+	    -j $(CROSSING_CORES) --out build/crossings/snm || status=1; \
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner ss_cold,ff_hot,sf_cold,fs_hot \
+	    --at vdd=0.76,0.84 --at vwwl=1.08,1.32 --samples 10 \
+	    -j $(CROSSING_CORES) --out build/crossings/write_margin || status=1; \
+	$(SIGNOFF) sim $(CONFIG) write_fast --corner sf_cold --at vdd=1.32 --samples 0 \
+	    -j $(CROSSING_CORES) --out build/crossings/write_fast || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

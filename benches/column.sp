@@ -42,7 +42,7 @@ xbwb0f  wb0f    wb0f_i  vddaf  0  sg13g2_buf_1
 
 * column under test
 xcolf   blf  pre_nf  wd_enf  dinf  snf  modef  vddf  0  gl_column
-xsnsf   blf  lef     qf      snf   vddf  0     gl_sense
+xsnsf   blf  lef     vddf  qf      snf   vddf  0     gl_sense
 xwiref  blf  0  cparasitic c=8f
 xqf     qf_load  qf  vbf  0  sg13g2_inv_1
 xqwiref qf   0  cparasitic c=10f
@@ -94,7 +94,7 @@ xbwl1l  wl1l    wl1l_i  vddal  0  sg13g2_buf_1
 
 * column under test
 xcoll   bll  pre_nl  wd_enl  dinl  snl  model  vddl  0  gl_column
-xsnsl   bll  lel     ql      snl   vddl  0     gl_sense
+xsnsl   bll  lel     vddl  ql      snl   vddl  0     gl_sense
 xwirel  bll  0  cparasitic c=8f
 xql     ql_load  ql  vbl  0  sg13g2_inv_1
 xqwirel ql   0  cparasitic c=10f

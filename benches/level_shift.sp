@@ -96,7 +96,7 @@ foreach pair 1 2 3 4
   meas tran read_out_on   when v(xrows.xrow5.rg)=half_out fall=1    > /dev/null
   meas tran read_out_off  when v(xrows.xrow5.rg)=half_out rise=1    > /dev/null
   meas tran read_low      min v(xrows.xrow5.rg) from=3.5n to=6n      > /dev/null
-  meas tran read_high     max v(xrows.xrow5.rg) from=7.5n to=8n      > /dev/null
+  meas tran read_high     max v(xrows.xrow5.rg) from=9.5n to=10n     > /dev/null
   let read_select_ps  = (read_out_on - read_in_on)*1e12
   let read_release_ps = (read_out_off - read_in_off)*1e12
   let read_flips = 0

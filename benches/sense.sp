@@ -15,15 +15,15 @@ rsupl   supl   vddl   1
 
 * trip sweep, bitline input drives gates only
 vsweep  blsw   0      0
-xtripf  blsw   vddf   qtf   sntf   vddf   0  gl_sense
-xtripl  blsw   vddl   qtl   sntl   vddl   0  gl_sense
+xtripf  blsw   vddf   vddf  qtf   sntf   vddf   0  gl_sense
+xtripl  blsw   vddl   vddl  qtl   sntl   vddl   0  gl_sense
 
 * latch sequence inputs
 vblf    blf_i  0  pwl(0 {vh}  4n {vh}  4.1n 0  8n 0  8.1n {vh}  20n {vh}  20.1n 0)
 vlef    lef_i  0  pwl(0 {vh}  6n {vh}  6.1n 0  12n 0  12.1n {vh}  18n {vh}  18.1n 0  26n 0  26.1n {vh}  28n {vh}  28.1n 0)
 xbblf   blf    blf_i  vddf  0  sg13g2_buf_1
 xblef   lef    lef_i  vddf  0  sg13g2_buf_1
-xsnsf   blf    lef    qf     snf   vddf   0  gl_sense
+xsnsf   blf    lef    vddf  qf     snf   vddf   0  gl_sense
 xlqf    lqf    qf     vddf   0     sg13g2_inv_1
 xcqf    qf     0  cparasitic c=20f
 
@@ -31,7 +31,7 @@ vbll    bll_i  0  pwl(0 {vl}  40n {vl}  40.1n 0  80n 0  80.1n {vl}  200n {vl}  2
 vlel    lel_i  0  pwl(0 {vl}  60n {vl}  60.1n 0  120n 0  120.1n {vl}  180n {vl}  180.1n 0  260n 0  260.1n {vl}  280n {vl}  280.1n 0)
 xbbll   bll    bll_i  vddl  0  sg13g2_buf_1
 xblel   lel    lel_i  vddl  0  sg13g2_buf_1
-xsnsl   bll    lel    ql     snl   vddl   0  gl_sense
+xsnsl   bll    lel    vddl  ql     snl   vddl   0  gl_sense
 xlql    lql    ql     vddl   0     sg13g2_inv_1
 xcql    ql     0  cparasitic c=20f
 

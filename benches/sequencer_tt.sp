@@ -143,7 +143,7 @@ foreach signal wlr wlw fbo wd_en pre_n latch
     let points = length(state)
     let steps = state[1,points-1] - state[0,points-2]
     let rises = mean(steps gt 0) * length(steps)
-    let violations = violations + (rises ne count_$signal)
+    let violations = violations + (abs(rises - count_$signal) gt 0.5)
   end
 end
 

@@ -803,3 +803,735 @@ agree within 0.08 ns on every step (t_wake 8.97 against 8.89 ns). A 1 pS shunt o
 (gshunt) lets the operating point converge at ss_cold, where the collapsed VDDP leaves nodes with
 no conductance, and it lowers VDDA at the wake by 6 mV at tt. A wake run costs 6 to 7 CPU minutes
 (12,400 to 14,000 iterations).
+
+7. Read path under mismatch
+===========================
+
+The output latches open when the replica column's sense inverter trips (rep), through le_int and
+the le driver of the sequencer, and this must come after the slowest data column of the word has
+tripped its own sense inverter. The read_path bench reads an all-zero word from row 0. Each of its
+16 data columns has its gl_column with the write driver idle, its gl_sense with an inverter as the
+DOUT load, 8 fF of bitline wire, the accessed gl_bitcell holding 0 and the 15 idle cells of the
+column. An idle cell touches the bitline only through T1, so each is modelled by its own T1 with
+the gate at 0 and the source on VDDA. This keeps the junction, overlap and leakage load of a stored
+1, the idle data that slows a falling bitline most, and saves 90 devices a column.
+
+The replica column is gl_replica_column, written by tools/array_spice.py into gl_array.sp and
+instantiated by gl_array, so the bench and the macro share the replica cells and the replica
+bitline load. Its gl_column and gl_sense are wired as in gl_macro. The latch enable is made from
+rep by the cells of the sequencer's gate netlist (sg13g2_and3_1 and sg13g2_buf_4, with the latch
+delay cell as load) and drives the 16 le pins. pre_n comes through sg13g2_buf_8 and the wordline
+through sg13g2_buf_2 on VDDA with 10 fF of wire. The parameter lp selects the mode: 0 is fast mode
+at vdd, and 1 is low-power mode at vlp with MODE low and the keepers on. Every cell and sense
+device is its own instance and draws its own mismatch.
+
+The post script (gislatch/read_path.py) takes every time from the wordline crossing half of VDDA.
+margin_ns is the time at which le crosses half the supply less the latest sense output (sn)
+crossing of half the supply, and is positive when the latch opens later. The project row
+read_path_margin holds it at 0 ns or more in every sample.
+
+The table gives the figures of the read_path bench (schematic, 40 samples at each corner and mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Slowest data trip, mean
+     - le, mean
+     - Margin, worst
+     - Margin, mean
+     - Margin, sigma
+   * - ss_cold, fast, 1.08 V
+     - 0.754 ns
+     - 1.367 ns
+     - 0.511 ns
+     - 0.613 ns
+     - 0.038 ns
+   * - sf_cold, fast, 1.08 V
+     - 0.555 ns
+     - 1.028 ns
+     - 0.394 ns
+     - 0.473 ns
+     - 0.027 ns
+   * - ss_cold, low-power, 0.76 V
+     - 3.032 ns
+     - 5.267 ns
+     - 1.646 ns
+     - 2.235 ns
+     - 0.286 ns
+   * - sf_cold, low-power, 0.76 V
+     - 1.897 ns
+     - 3.396 ns
+     - 1.156 ns
+     - 1.498 ns
+     - 0.166 ns
+
+No sample failed at either corner in either mode, and the mean less 3 sigma is 0.39 ns or more in
+fast mode and 1.00 ns or more in low-power mode. The mismatch spread is about half of the estimate
+behind the replica rule of the architecture (section 5). From the 16 columns of each sample, one
+column's sense trip spreads by 3.4 to 3.5% a sigma at 1.08 V and 6.1 to 6.8% at 0.76 V, against
+the estimated 7 and 13%, and the single replica cell's trip spreads alike. The replica was
+therefore left as it was, one gl_replica a row on 8 fF of wire and 7 fF of added load, with no
+further replica cells and no load switched by MODE. Note that in low-power mode le follows rep by
+1.5 ns at ss_cold and 1.1 ns at sf_cold (sg13g2_and3_1 and sg13g2_buf_4 at 0.76 V), which is a
+large part of the low-power margin.
+
+The bench holds about 950 MOS devices and 3,221 equations, and a Newton iteration takes about 5 ms.
+A fast-mode run takes 1,333 to 1,460 iterations (6 ns, TMAX 20 ps) and a low-power run 1,204 to
+1,420 (15 ns, TMAX 50 ps). The 160 runs of the row took 26.6 CPU-minutes in all, 14.4 s at most
+for one run, within the 50 CPU-minutes and 0.3 CPU-minutes a run of the run budget.
+
+The figures come from the schematic only. The bench builds its columns from the cells and
+gl_replica_column, not from gl_array, so a layout key on gl_array will not bring the extracted
+array (with its bitline coupling) into this bench, and the row must then be rerun on a bench built
+from the extracted array.
+
+8. Crossings
+============
+
+The locked ss_cold and ff_hot corners pair slow transistors with 0 C, the low end of every supply
+and wcs passives, and fast transistors with 85 C, the high end of every supply and bcs passives.
+Each block bench was run once outside CI at the crossings of the specification's ranges that these
+corners leave out, with nominal devices, except snm and write_margin, which take 10 fixed-seed
+samples and the row's mean minus 3 sigma. `make crossings` runs the set into build/crossings. The
+corners that the lock lacks are kept in tools/crossings.toml, outside signoff/, so that CI does not
+run them. snm, write_margin and one write_fast run are made from signoff/gislatch.toml with the
+supplies moved by `--at`, so that their own rows judge them. Every figure in this section comes from
+the schematic.
+
+8.1 Crossing corners
+--------------------
+
+The table gives the corners of tools/crossings.toml. VDD is the fast-mode supply and vlp the
+low-power supply of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - VDD
+     - vlp
+     - VWWL
+     - res, cap
+   * - ss_cold_high
+     - ss
+     - 0 C
+     - 1.32 V
+     - 0.84 V
+     - 1.32 V
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 85 C
+     - 1.08 V
+     - 0.76 V
+     - 1.08 V
+     - bcs
+   * - ss_cold_vdd_high
+     - ss
+     - 0 C
+     - 1.32 V
+     - 0.84 V
+     - 1.08 V
+     - wcs
+   * - ss_cold_vwwl_high
+     - ss
+     - 0 C
+     - 1.08 V
+     - 0.76 V
+     - 1.32 V
+     - wcs
+   * - ff_hot_vdd_high
+     - ff
+     - 85 C
+     - 1.32 V
+     - 0.84 V
+     - 1.08 V
+     - bcs
+   * - ff_hot_vwwl_high
+     - ff
+     - 85 C
+     - 1.08 V
+     - 0.76 V
+     - 1.32 V
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 0 C
+     - 1.08 V
+     - 0.76 V
+     - 1.08 V
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 85 C
+     - 1.32 V
+     - 0.84 V
+     - 1.32 V
+     - wcs
+
+A bench is run only at the crossings that move something in its deck. The table gives the set
+and the reason for each crossing left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run at
+     - Left out, and why
+   * - bitcell_vt
+     - ss_cold_high, ff_hot_low
+     - Passives and VWWL, because the deck has neither
+   * - snm
+     - ss_cold and ff_hot at VDD 0.84, 1.08 and 1.32 V (`--at`)
+     - Passives and VWWL, as above. ff_hot at 0.76 V is the locked row itself
+   * - write_margin
+     - ss_cold, ff_hot, sf_cold and fs_hot at VDD 0.76 and 0.84 V, each with VWWL 1.08 and 1.32 V
+       (`--at`)
+     - Passives, because the deck has none
+   * - write_fast
+     - ss_cold_high, ff_hot_low, ss_cold_bcs, ff_hot_wcs, and sf_cold at 1.32 V (`--at`)
+     - VWWL, because the fast-mode wordline is at VDD
+   * - column, sense, sequencer_tt
+     - ss_cold_high, ff_hot_low, ss_cold_bcs, ff_hot_wcs
+     - VWWL, because the decks do not use it
+   * - header, rows_sleep
+     - All eight corners
+     - None
+   * - level_shift, well_switch
+     - ss_cold_bcs, ff_hot_wcs, one corner a call
+     - Supply crossings, because each deck steps through its own VDD and VWWL extremes
+
+The sf and fs corners were not crossed with bcs or wcs passives, and ss at 85 C and ff at 0 C were
+not run. The kit's cap corner moves every cparasitic by 10% and its res corner moves rppd by 10%,
+and the two passive crossings put the lightest wire loads against the slowest transistors and the
+heaviest against the fastest.
+
+8.2 Results
+-----------
+
+The table gives the main figures of the benches that run at four corners (schematic, `make
+crossings`, tools/crossings.toml). The last column gives what the block must do, where the design
+notes or the architecture set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Requirement
+   * - bitcell_vt, level passed by T1 (0.15/0.35 um)
+     - 0.836 V
+     - 0.832 V
+     - not run
+     - not run
+     - above the INV1 trip
+   * - bitcell_vt, INV1 trip (0.8 um pull-down)
+     - 0.575 V
+     - 0.458 V
+     - not run
+     - not run
+     -
+   * - write_fast, q_pass_v
+     - 0.860 V
+     - 0.855 V
+     - 0.624 V
+     - 1.074 V
+     -
+   * - write_fast, written
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - column, t_precharge_ns
+     - 0.296
+     - 0.264
+     - 0.409
+     - 0.216
+     - 0.45 ns at ss_cold
+   * - column, i_precharge_peak_ua
+     - 100
+     - 83
+     - 51
+     - 142
+     -
+   * - column, t_read0_sn_ns
+     - 0.463
+     - 0.389
+     - 0.664
+     - 0.316
+     -
+   * - column, four fast-mode and two low-power values read and written
+     - correct
+     - correct
+     - correct
+     - correct
+     - correct
+   * - column, lp_hold_droop_mv
+     - 0.001
+     - 14.6
+     - 0.001
+     - 13.2
+     - keeper holds a 1
+   * - column, t_lp_read0_sn_ns
+     - 1.64
+     - 0.73
+     - 2.36
+     - 0.64
+     - keeper loses to a 0
+   * - sense, trip_fraction
+     - 0.558
+     - 0.588
+     - 0.547
+     - 0.602
+     - above 0.5
+   * - sense, trip_fraction_lp
+     - 0.553
+     - 0.580
+     - 0.560
+     - 0.580
+     - above 0.5
+   * - sense, t_bl_q_ns and t_lp_bl_q_ns
+     - 0.18, 0.74
+     - 0.17, 0.38
+     - 0.27, 1.13
+     - 0.13, 0.31
+     -
+   * - sequencer_tt, write_wlr_rise_ns
+     - 1.23
+     - 1.38
+     - 1.91
+     - 1.03
+     -
+   * - sequencer_tt, read_le_rise_ns
+     - 2.00
+     - 1.90
+     - 2.92
+     - 1.53
+     -
+   * - sequencer_tt, write_precharge_ns
+     - 2.96
+     - 2.79
+     - 1.83
+     - 3.36
+     - at least 1 ns
+   * - sequencer_tt, violations
+     - 15 (section 8.3)
+     - 0
+     - 0
+     - 0
+     - 0
+
+sf_cold at 1.32 V (`--at vdd=1.32`) passes 0.900 V in write_fast and writes. The peak precharge
+current at ff_hot_wcs is 142 uA a column, 2.4 mA for the 17 columns, above the 2 mA at which
+header P was sized. The header bench gives header P 19.4 ohm at ff_hot_wcs, so 2.4 mA drops 3.5%,
+within the 5% of the architecture (section 4).
+
+The table gives the header and rows_sleep figures at the eight corners (schematic, `make
+crossings`, tools/crossings.toml). The header bench uses lumped array and periphery loads, so its
+currents are those of gl_power alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Header P off, nA
+     - VWWL, nA
+     - Always-on, nA
+     - VDDA in sleep
+     - Isolation released
+     - Header P drop at 2 mA
+     - Wordline peak in sleep
+     - rows_sleep VWWL, nA
+   * - ss_cold_high
+     - 0.05
+     - 0.01
+     - 0.34
+     - 1.102 V
+     - 2.43 ns
+     - 2.8%
+     - 2.0 mV
+     - 0.33
+   * - ff_hot_low
+     - 85.3
+     - 1.1
+     - 48.9
+     - 0.765 V
+     - 2.78 ns
+     - 4.4%
+     - 2.5 mV
+     - 31.4
+   * - ss_cold_vdd_high
+     - 0.05
+     - 0.00
+     - 0.34
+     - 1.102 V
+     - 2.43 ns
+     - 2.8%
+     - 2.3 mV
+     - 0.15
+   * - ss_cold_vwwl_high
+     - 0.04
+     - 0.02
+     - 0.13
+     - 0.874 V
+     - 3.90 ns
+     - 4.4%
+     - 2.9 mV
+     - 0.33
+   * - ff_hot_vdd_high
+     - 88.0
+     - -1.5
+     - 59.1
+     - 0.993 V
+     - 2.10 ns
+     - 3.0%
+     - 2.1 mV
+     - 19.5
+   * - ff_hot_vwwl_high
+     - 85.3
+     - 22.7
+     - 38.1
+     - 0.765 V
+     - 2.78 ns
+     - 4.4%
+     - 2.3 mV
+     - 35.1
+   * - ss_cold_bcs
+     - 0.04
+     - 0.00
+     - 0.13
+     - 0.874 V
+     - 3.76 ns
+     - 4.4%
+     - 3.4 mV
+     - 0.16
+   * - ff_hot_wcs
+     - 88.0
+     - 1.2
+     - 56.6
+     - 0.993 V
+     - 2.16 ns
+     - 2.9%
+     - 1.9 mV
+     - 35.1
+
+Every current is within its part of the sleep budget of the architecture (section 6), which
+allows 90 nA for header P, 100 nA for the VWWL side (58 nA at most here, header and rows_sleep
+together) and 120 nA for the always-on cells, and header P drops at most 4.4% at 2 mA. Isolation
+is released 0.88 to 1.87 ns after VDDP reaches 95% and before the first clock edge 5 ns after SLEEP
+falls. The 22.7 nA on VWWL at ff_hot_vwwl_high is the well-switch current of section 5, and the
+-1.5 nA at ff_hot_vdd_high flows into VWWL, which is then the lower rail. At ff_hot_low the clamp
+holds VDDA at 0.765 V in sleep, 0.23 V below its level at 1.32 V, with the array at its leakiest.
+The wake bench, which shows retention, was not run there. At every ss corner, ss_cold_bcs
+included, VDDP does not collapse in sleep but settles at 0.51 to 0.59 V, where header P's off
+current equals the leakage of the lumped periphery load, below 0.1 nA. The sleep bench of the
+macro runs at ff_hot only, so this level has not been shown with the real periphery.
+
+The table gives level_shift and well_switch at the passive crossings (schematic, `make
+crossings`, tools/crossings.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Requirement
+   * - level_shift, read shifter flags set (four VDD and VWWL pairs)
+     - 2 of 4 (section 8.3)
+     - 4 of 4
+     - 4 of 4
+   * - level_shift, write shifter flags set
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+   * - level_shift, slowest select and release
+     - 321 ps, 222 ps
+     - 151 ps, 131 ps
+     -
+   * - well_switch, well_gap_lp_mv
+     - 0.0001
+     - 0.006
+     - at most 50
+   * - well_switch, well_gap_fast_mv and well_bump_mv
+     - 0.0008, 10.3
+     - 0.009, 8.3
+     -
+
+The table gives the rows that judge snm and write_margin, mean minus 3 sigma of 10 samples
+(schematic, signoff/gislatch.toml with `--at`). write_margin gave the same figures within
+0.01 mV at VWWL 1.08 and 1.32 V, so one column is given for each supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - 0.76 V
+     - 0.84 V
+     - 1.08 V
+     - 1.32 V
+     - Limit
+   * - read_snm, ss_cold
+     - locked row
+     - 130.5 mV
+     - 231.6 mV
+     - 313.3 mV
+     - at least 80 mV
+   * - read_snm, ff_hot
+     - locked row
+     - 126.6 mV
+     - 184.8 mV
+     - 228.1 mV
+     - at least 80 mV
+   * - write_margin_0, ss_cold, ff_hot, sf_cold, fs_hot
+     - 295.8, 312.0, 353.6, 260.8 mV
+     - 335.3, 342.5, 391.2, 296.7 mV
+     - not run
+     - not run
+     - at least 200 mV
+   * - write_margin_1, ss_cold, ff_hot, sf_cold, fs_hot
+     - 385.7, 373.2, 328.9, 421.7 mV
+     - 426.4, 423.6, 372.6, 467.6 mV
+     - not run
+     - not run
+     - at least 200 mV
+
+The write_margin deck sweeps the bitline with the feedback gate open, so Q follows the bitline
+through T1 and the trip is set by INV1 alone. VWWL therefore does not enter this figure, and the
+low-power write at VDD 0.84 V with VWWL 1.08 V is shown here only in DC. The low-power pattern at
+these pairings was not run.
+
+8.3 Failures
+------------
+
+No block stopped working at a crossing, and no row was missed. Two bench checks report a failure
+that the waveforms do not show. Both decks are unchanged, and the fix of each is given below.
+
+sequencer_tt at ss_cold_high prints violations = 15. The deck counts the rising edges of each
+phase signal as mean(steps gt 0) times length(steps) and compares the product with the expected
+count for equality. This run has 7,307 points, and 4/7,306 times 7,306 gives 3.9999999999999996 in
+double precision, so each of the 15 counts of a signal that has pulses is taken as wrong. The deck
+run by hand with each check printed found 4 rises of wlr, 2 of fbo, 2 of wd_en, 4 of pre_n, 2 of
+the latch enable and none of wlw at each of the three levels, and every ordering, quiet-phase and
+address check passed, so the sequencer works at this corner. The fix is to compare the count with
+a tolerance, for example abs(rises - count) gt 0.5, in benches/sequencer_tt.sp.
+
+level_shift at ss_cold_bcs flags the read shifter as not flipping in both pairs with VDD at
+0.76 V, and the locked ss_cold run (`signoff sim signoff/gislatch.toml level_shift --corner
+ss_cold`) flags the same two pairs, so the crossing is not the cause. The deck takes the released
+level of rg as its maximum from 7.5 to 8 ns, 1.5 to 2 ns after the read input falls at 6 ns. At
+ss, 0 C and 0.76 V the predecode and row gate hold rsel high until 7.98 ns, 1.56 ns after wlr
+has fallen through half the supply, so rg is still at 3 mV (0.10 V with VWWL 1.32 V) in that
+window. rg crosses half of VWWL 0.19 ns after rsel falls and is at 1.07 V by 9 ns (deck run by
+hand with rg, rg_b and rsel saved). The shifter flips. The write shifter passes because its
+window starts 3.5 ns after its input falls. The fix is to sample the released level a fixed time
+after the measured fall of rsel, or to start the write phase later and give the read phase the
+same 3.5 ns. The 1.56 ns from wlr to rsel at 0.76 V and ss_cold is well inside the 50 ns low phase
+of low-power mode.
+
+With VDD above VWWL in fast mode the read pull-ups see their gate at VWWL and conduct, as the
+architecture (section 4) accepts. The level_shift deck at ff_hot, run by hand with the idle
+supply currents measured after the selects, draws 19.5 uA from VDDA for the 16 rows (1.2 uA a
+row) at VDD 1.32 V and VWWL 1.08 V, against 0.33 uA with VWWL at 1.32 V, and holds the idle
+wordlines at 0.54 mV. No row covers active current at ff_hot, and in sleep the clamped VDDA stays
+below VWWL, so these pull-ups add nothing there.
+
+8.4 Cost
+--------
+
+`make crossings` makes 259 runs, 23 CPU-minutes with one run at a time. A sequencer_tt run takes
+about 2 minutes, a level_shift run 1.7 minutes, a column run 1 minute, and every other run under
+40 s.
+
+9. Power-up and SLEEP timing
+============================
+
+9.1 Power-up in either rail order
+---------------------------------
+
+The powerup bench holds gl_power, gl_rows and gl_sequencer, which drives the rows and whose outputs
+are undefined while VDDP ramps. Each wordline carries the gates of 16 cells and the replica as one
+NMOS 2.55 um wide and 0.35 um long, each W line 16 feedback NMOS gates (8 um) and each WB line 16
+feedback PMOS gates (2.4 um), with the 10 fF of wire of gl_array on every line. The array, columns
+and sense stages are left out, and VDDA and VDDP each carry a lumped 1 pF. The host is held in
+reset, so CLK, SLEEP and every access input are low, and MODE sits at its board level. SLEEP low is
+the weaker case, because isolation then rests only on the fixed hold-off after VDD comes up. Both
+MODE levels are run, fast mode with VDD at the corner's supply and low-power mode with VDD at vlp.
+One rail ramps from 0 in 100 ns, the other follows 300 ns after the first is up, and the run ends
+300 ns after the second ramp. The parameter vdd_first selects the order and fast the mode.
+
+The table gives the highest level of any wordline over the whole run (the project row
+powerup_wordline, at most 100 mV), with the current drawn from the rail that is up while the other
+is missing (powerup bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Wordline, VDD first
+     - Wordline, VWWL first
+     - VDD current, VWWL missing
+     - VWWL current, VDD missing
+   * - ss_cold, fast
+     - 86.3 mV
+     - 176.6 mV
+     - 331 uA
+     - 0.02 uA
+   * - ss_cold, low-power
+     - 81.7 mV
+     - 192.1 mV
+     - 5.3 uA
+     - 0.02 uA
+   * - ff_hot, fast
+     - 137.9 mV
+     - 171.7 mV
+     - 3,160 uA
+     - 0.16 uA
+   * - ff_hot, low-power
+     - 77.6 mV
+     - 173.5 mV
+     - 822 uA
+     - 0.16 uA
+
+The row fails in five of the eight runs, every VWWL-first run and ff_hot in fast mode with VDD
+first. Once both rails are up, no wordline stays above 0.04 mV, W lies within 2.4 mV of VDDA and
+WB within 1 mV of ground. During the ramps WB reached 52 mV at most. The peak supply current is
+0.3 to 0.9 mA from VDD (3.2 mA at ff_hot in fast mode with VDD first) and 0.01 to 0.15 mA from
+VWWL, and the settled current is 4 to 15 nA at ss_cold and 1.0 to 1.8 uA at ff_hot.
+
+Two causes were read from the waveforms.
+
+- VDD first. The read pull-up of each wordline has its source on VDDA and its gate driven by the
+  read level shifter on VWWL. With VWWL at 0 the shifter output (rg) sits at 0.16 to 0.30 V, so
+  every read pull-up is on while isolation holds every pull-down on. The 16 wordlines settle where
+  the two devices balance, 137 mV at ff_hot in fast mode, and draw 200 uA each. This is the case
+  that the design review found (R4). Isolation holds the pull-downs on, but it cannot hold a
+  pull-up off whose gate rail is missing.
+- VWWL first. The gate of each wordline pull-down (pd) is driven from VDDA, so with VDD at 0 no
+  device holds the wordline low. The write pull-ups, off at a gate-source voltage of zero, leak
+  from VWWL into the floating wordlines, which sit at 145 mV at ss_cold in fast mode and reach 172
+  to 192 mV as VDDA comes up with VDD, before isolation takes hold.
+
+Both need changes in gl_rows, which lie outside the power block, and neither has been made in the
+netlist.
+
+- VDD first. The three PMOS of the read level shifter (xlsr_ps, xlsr_pi, xlsr_pt) take their source
+  from VNW in place of VWWL. VNW is the higher rail whenever one is missing and never below VDDA,
+  so the read pull-up can always be turned off. In fast mode its gate then reaches VDD, which also
+  ends the leakage of the read pull-ups with VDD above VWWL (section 5). This change was tried by
+  hand in a copy of gl_rows on the four VDD-first decks. At ff_hot the wordline peak fell from
+  137.9 to 74.7 mV in fast mode and from 77.6 to 69.4 mV in low-power mode, and the current with
+  VWWL missing from 3,160 to 1.8 uA and from 822 to 1.1 uA. At ss_cold, though, the peak rose from
+  86.3 to 104.9 mV in fast mode and from 81.7 to 99.3 mV in low-power mode, late in the VDD ramp
+  (80 and 104 ns). The cause of that rise was not separated, so the VDD-first order at ss_cold
+  stays open even with this change.
+- VWWL first. Each wordline gets a second pull-down NMOS whose gate is high while VDD is missing,
+  driven from VNW by an inverter in gl_power with VDD as its input and a long PMOS, as the well
+  switch already does (xlpi), so that it stays low in low-power mode with VWWL above VDD. This has
+  not been simulated. Moving the source of the isolation PMOS of the pull-down gate (xppd_i) from
+  VDDA to VNW was tried by hand and rejected. It held the wordlines at 60 mV at ff_hot in low-power
+  mode with VWWL first, but a gate at VDD cannot turn off a PMOS whose source sits at VWWL, so
+  62 uA flowed from VWWL into VDDA once both rails were up.
+
+The supply current has no limit in the specification. Apart from the crowbar above, its peak
+comes during the ramps, 0.3 to 0.9 mA from VDD and 0.01 to 0.15 mA from VWWL, as the rails, header
+gates and row lines charge, and a board's slower ramp should lower it (not run). The crowbar lasts
+as long as the board keeps VWWL off after VDD, so it is bounded only by the board's sequencing
+until the read level shifter is moved to VNW.
+
+A run costs 90 to 141 s of CPU (7,500 to 7,800 iterations) with TMAX 0.25 ns. At TMAX 1 ns the run
+cost about 30 s, but the ff_hot low-power run with VWWL first stopped at 464.9 ns with 'timestep too
+small' at node vdd, while the 16 read level shifters and the reset registers switched together at
+VDD 0.46 V (section 3.1). A breakpoint grid over the two ramps with TMAX 5 ns elsewhere cost twice
+as much as TMAX 0.25 ns.
+
+9.2 SLEEP against a write
+-------------------------
+
+The sleep_timing bench runs the whole macro in fast mode. Its deck is written by
+tools/sleep_spice.py from the sequence in gislatch.wake_timing, and the same module reads its
+waveforms. The run starts awake from the operating point with a checkerboard preloaded by .ic, and
+writes 0x5555 to word 5, which flips every bit, at the rising edge at 10 ns. SLEEP rises
+sleep_delay after that edge, CLK stops low, and SLEEP falls 20 us later, when VDDP has collapsed
+to 0.02 V at fs_hot. Word 5 and its neighbour, word 4, are then read at the first two legal edges,
+each with the complement of its expected word on DIN. With wake_high = 1 the host raises CLK 2.5 ns
+before SLEEP falls and lowers it 2.5 ns after, so SLEEP falls while CLK is high. The wake then
+starts at that falling edge, and the first legal edge comes 5 ns later.
+
+The readout counts lost bits in the two reads, where a read whose wordline never rose counts all
+16, and the wordlines that cross VDD/2 between SLEEP fall and the first legal edge. It fails when
+VDDP is above a tenth of VDD at SLEEP fall, because the sleep would then not test the collapsed
+state.
+
+The table gives the figures at fs_hot (sleep_timing bench, schematic). The rows sleep_after_write,
+sleep_fall_clock_high and sleep_fall_clock_high_wordlines hold them at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Lost bits
+     - Wordlines before the first legal edge
+     - Isolation released after SLEEP fall
+     - First legal edge after SLEEP fall
+   * - SLEEP 0.5 ns after the write edge
+     - 0
+     - 0
+     - 3.88 ns
+     - 5.02 ns
+   * - SLEEP 1 ns after the write edge
+     - 0
+     - 0
+     - 3.88 ns
+     - 5.02 ns
+   * - SLEEP 2 ns after the write edge
+     - 0
+     - 0
+     - 3.88 ns
+     - 5.02 ns
+   * - SLEEP 4 ns after the write edge
+     - 0
+     - 0
+     - 3.88 ns
+     - 5.02 ns
+   * - SLEEP falling while CLK is high
+     - 0
+     - 0
+     - 6.37 ns
+     - 7.52 ns
+
+The same bench was also run with each of the four delays combined with SLEEP falling while CLK is
+high, with the same figures as the last line. In every run VDDP was at 0.023 V and VDDA at 0.682 V
+when SLEEP fell, and no wordline rose during the sleep.
+
+In every variant the sleep latch, closed while CLK is high, passed SLEEP on only at the falling
+edge, so the four delays gave the same sleep entry. In the run with sleep_delay 0.5 ns the write
+wordline rose 2.1 ns after the edge and every cell of word 5 had flipped 2.4 ns after it, while
+isolation came 0.8 ns after the falling edge, 5.8 ns after the rising one. At 100 MHz the write
+therefore finishes 3.4 ns before isolation. With SLEEP falling while CLK was high, isolation was
+released 6.37 ns after SLEEP fell and the first legal edge came at 7.52 ns, so the clock gate held
+the clock and no wordline rose early (the highest wordline before that edge was 4 mV).
+
+Two things were seen on the way. At sleep entry VDDP rose above VDD, to 1.123 V at fs_hot and
+1.133 V at ss_cold with VDD at 1.08 V. The cause was not separated, and the charge of header P's
+gate turning off is the likely source. The p+ drain of header P is then forward-biased by about
+50 mV, well below junction turn-on. At ss_cold VDDP decays slowly, to 1.03 V after 100 us and
+0.88 V after 400 us, with VDDA falling at about the same rate, so a sleep short enough to simulate
+cannot collapse it there, and the rows run at fs_hot only. At ss_cold the bench ran outside the
+rows with the legal sleep entry, once with a 1 us and once with a 400 us sleep, and both reads
+were correct when read by the same functions with the collapse check left out. Isolation was
+released 3.99 ns after SLEEP fell there, 1.0 ns before the first legal edge.
+
+A run costs 9,580 to 9,820 iterations. Two runs at once beside other work on the machine took 335
+to 366 s of CPU each (about 36 ms an iteration), so the five runs of the rows cost about 30
+CPU-minutes against the 35 of their row of the budget. Five runs at once took 481 to 487 s each.
+The operating point of the awake macro takes about 950 iterations and the two 0.1 ns step grids
+over the write and the wake most of the rest, while the 20 us sleep at TMAX 500 ns costs few
+points.

@@ -7,6 +7,7 @@ WORDS = 16
 BITS = 16
 CHECKER = 0x5555
 MASK = (1 << BITS) - 1
+HOLD_NS = 0.15          # input hold at the CLK pin
 
 
 @dataclass(frozen=True)
@@ -35,6 +36,8 @@ class Sequence:
     grid_fall_ns: float = 0.0           # and after a falling edge
     fine_ns: float = None               # closer spacing at the start of each grid, or None
     fine_for_ns: float = 0.0            # for this long after the edge
+    change_after_ns: float = None       # inputs change this long after the previous rising edge,
+                                        # or in the middle of the low phase when None
     notes: dict = field(default_factory=dict)
 
     def edge(self, index):
@@ -152,4 +155,25 @@ def sleep():
                     notes={"stored": words, "stored_ones": [MASK] * WORDS, "window": 0.5})
 
 
-SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep())}
+def hold_cycles():
+    # A write and a read with a one-cycle EN pulse, back-to-back writes of complementary data
+    # and back-to-back reads. The first idle cycle puts the first input change into the step
+    # grid after a clock edge.
+    return [Cycle("idle", 0), Cycle("write", 3, 0x3C3C), Cycle("idle", 7), Cycle("write", 4, 0xA5A5),
+            Cycle("write", 5, 0x5A5A), Cycle("read", 3), Cycle("read", 4), Cycle("read", 5),
+            Cycle("idle", 6), Cycle("read", 4)]
+
+
+def hold_fast():
+    return Sequence("hold_fast", 10.0, hold_cycles(), first_edge_ns=10.0, tmax_ns=0.1,
+                    method="trap", change_after_ns=HOLD_NS)
+
+
+def hold_lp():
+    return Sequence("hold_lp", 100.0, hold_cycles(), first_edge_ns=100.0,
+                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0,
+                    fine_ns=0.5, fine_for_ns=4.0, change_after_ns=HOLD_NS)
+
+
+SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep(),
+                                 hold_fast(), hold_lp())}

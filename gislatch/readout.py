@@ -201,6 +201,32 @@ def access(waves):
     return figures
 
 
+def input_change_ns(waves, sequence, vdd):
+    """Latest change of EN, WE, ADDR0 or DIN0 after each rising edge of the clock pin."""
+    latest = 0.0
+    changed = 0
+    for index in range(len(sequence.cycles)):
+        edge = clock_edge(waves, sequence, index, vdd)
+        for pin in ("v(en)", "v(we)", "v(addr0)", "v(din0)"):
+            found = first_after(crossings(waves["time"], waves[pin], vdd / 2), edge,
+                                edge + 0.5 * sequence.period_ns * NS)
+            if found is not None:
+                latest = max(latest, found - edge)
+                changed += 1
+    if not changed:
+        raise SweepError("no input changes after a rising clock edge")
+    return latest / NS
+
+
+def hold(name, waves):
+    sequence = SEQUENCES[name]
+    vdd = supply_level(waves, sequence.first_edge_ns * NS)
+    errors, results = read_checks(waves, sequence, vdd)
+    return {"errors": errors, "t_access_ns": access_time_ns(results),
+            "dout_edge_faults": edge_faults(waves, sequence, vdd),
+            "input_change_ns": input_change_ns(waves, sequence, vdd), "vdd_v": vdd}
+
+
 def power(waves):
     sequence = SEQUENCES["power"]
     start = sequence.edge(sequence.notes["measure_from_cycle"]) * NS
@@ -338,6 +364,8 @@ def main(argv):
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
+        "hold_fast": ["v(en)", "v(we)", "v(addr0)", "v(din0)"],
+        "hold_lp": ["v(en)", "v(we)", "v(addr0)", "v(din0)"],
         "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.rbl)"]
         + [f"v(xm.bl{bit})" for bit in range(BITS)]
         + [f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]" for device in ("xmha", "xmhp", "xmcl")]
@@ -349,6 +377,8 @@ def main(argv):
     waves = read_waves(run_dir() / f"{name}_waves.txt", names)
     if name.startswith("pattern"):
         figures = pattern(name, waves)
+    elif name.startswith("hold"):
+        figures = hold(name, waves)
     else:
         figures = {"access": access, "power": power, "sleep": sleep, "wake": wake}[name](waves)
     for key, value in figures.items():

@@ -8,6 +8,10 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
+# replica column
+REPLICA_CELLS = 1
+REPLICA_LOAD = "7f"
+
 RULE = "* " + "-" * 77
 
 
@@ -33,28 +37,44 @@ def continued(words, width=96):
 
 def array():
     out = banner("gl_array.sp", "16 x 16 bitcells and replica column")
+    out += replica_column() + [""]
     ports = f"{names('bl')} rbl {names('wl')} {names('w')} {names('wb')} vdda vdd vss"
     out += continued(f".subckt gl_array {ports}")
 
     out += ["", "* wire loads, bitline 8 fF and row lines 10 fF each"]
     for column in range(COLUMNS):
         out.append(f"xcbl{column:<3} bl{column:<4} vss cparasitic c=8f")
-    out.append("xcrbl    rbl    vss cparasitic c=8f")
     for row in range(ROWS):
         for line in ("wl", "w", "wb"):
             out.append(f"xc{line}{row:<4} {line}{row:<4} vss cparasitic c=10f")
 
-    out += ["", "* replica bitline loaded to trip after the slowest data column",
-            "xcrep    rbl    vss cparasitic c=7f"]
+    out += ["", "* replica column"]
+    out += continued(f"xreplica rbl {names('wl')} vdda vdd vss gl_replica_column")
 
     for row in range(ROWS):
         out += ["", f"* row {row}"]
         for column in range(COLUMNS):
             out.append(f"xc{row}_{column:<3} bl{column:<3} wl{row:<3} w{row:<3} wb{row:<3} "
                        f"vdda vdd vss gl_bitcell")
-        out.append(f"xr{row:<5} rbl   wl{row:<3} vdda vdd vss gl_replica")
     out += [".ends gl_array", ""]
     return "\n".join(out)
+
+
+def replica_column():
+    """Replica cells of every row on the replica bitline, shared with the read-path bench."""
+    out = continued(f".subckt gl_replica_column rbl {names('wl')} vdda nw vss")
+
+    out += ["", "* wire load as a data bitline, and the load that sets the trip",
+            "xcwire  rbl  vss cparasitic c=8f",
+            f"xcload  rbl  vss cparasitic c={REPLICA_LOAD}"]
+
+    out += ["", "* replica cells, each row's own on its wordline"]
+    for row in range(ROWS):
+        for cell in range(REPLICA_CELLS):
+            name = f"xr{row}_{cell}"
+            out.append(f"{name:<8} rbl  wl{row:<3} vdda nw vss gl_replica")
+    out += [".ends gl_replica_column"]
+    return out
 
 
 def macro():
@@ -67,8 +87,12 @@ def macro():
     out += continued(f"xpower clk sleep mode {names('q')} {names('dout')} gclk iso iso_n "
                      f"vdda vddp vnw vdd vwwl vss gl_power")
 
+    out += ["", "* input hold delay"]
+    out += continued(f"xinput en we {names('addr', 4)} {names('din')} en_d we_d "
+                     f"{names('addr_d', 4)} {names('din_d')} vddp vss gl_input")
+
     out += ["", "* sequencer"]
-    out += continued(f"xseq gclk iso_n en we {names('addr', 4)} {names('din')} mode rep "
+    out += continued(f"xseq gclk iso_n en_d we_d {names('addr_d', 4)} {names('din_d')} mode rep "
                      f"{names('row', 4)} wlr wlw fbo wd_en pre_n le {names('dq')} "
                      f"vddp vss gl_sequencer")
 
@@ -88,8 +112,9 @@ def macro():
 
     out += ["", "* sense"]
     for column in range(COLUMNS):
-        out.append(f"xsa{column:<4} bl{column:<3} le  q{column:<3} sn{column:<3} vddp vss gl_sense")
-    out.append("xsar    rbl   vss rnc  rep   vddp vss gl_sense")
+        out.append(f"xsa{column:<4} bl{column:<3} le  iso_n q{column:<3} sn{column:<3} vddp vss "
+                   f"gl_sense")
+    out.append("xsar    rbl   vss iso_n rnc  rep   vddp vss gl_sense")
     out += [".ends gl_macro", ""]
     return "\n".join(out)
 

@@ -17,8 +17,10 @@ TITLES = {
     "pattern_lp": "checkerboard then inverse, low-power mode, 10 MHz",
     "access": "fast-mode read access, write then read of one word",
     "power": "active power, alternating read and write",
+    "hold_fast": "input hold at the CLK pin, fast mode",
+    "hold_lp": "input hold at the CLK pin, low-power mode",
 }
-LOW_POWER = {"pattern_lp"}
+LOW_POWER = {"pattern_lp", "hold_lp"}
 
 
 class Wave:
@@ -59,20 +61,24 @@ def stimulus(sequence):
     for index, cycle in enumerate(sequence.cycles):
         rise = sequence.edge(index)
         change = rise - half
+        if sequence.change_after_ns is not None:
+            change = rise - sequence.period_ns + sequence.change_after_ns
         if sequence.sleep_after is not None and index == sequence.sleep_after:
             change = sequence.sleep_end_ns
         en.set(change, int(cycle.op != "idle"))
         we.set(change, int(cycle.op == "write"))
         for bit in range(4):
             addr[bit].set(change, (cycle.address >> bit) & 1)
-        # reads carry the complement of the stored word on DIN, so a write path left open shows
+        # reads carry the complement of the stored word on DIN, so a write path left open
+        # shows, and idle cycles leave DIN as it was
         if cycle.op == "write":
             memory[cycle.address] = cycle.data
             word = cycle.data
-        else:
+        elif cycle.op == "read":
             word = ~memory.get(cycle.address, 0) & ((1 << BITS) - 1)
         for bit in range(BITS):
-            din[bit].set(change, (word >> bit) & 1)
+            if cycle.op != "idle":
+                din[bit].set(change, (word >> bit) & 1)
         clk.set(rise, 1)
         clk.set(rise + half, 0)
         if sequence.sleep_after is not None and index == sequence.sleep_after - 1:
@@ -85,6 +91,10 @@ def stimulus(sequence):
         en.set(last + half, 0)
         we.set(last + half, 0)
         sleep.set(sequence.sleep_rise_ns, 1)
+    if sequence.change_after_ns is not None:
+        last = sequence.edge(len(sequence.cycles) - 1)
+        en.set(last + sequence.change_after_ns, 0)
+        we.set(last + sequence.change_after_ns, 0)
 
     waves = {"clk": clk, "sleep": sleep, "en": en, "we": we}
     waves.update({f"addr{bit}": addr[bit] for bit in range(4)})
@@ -112,6 +122,8 @@ def saved(name):
         "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl5)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
+        "hold_fast": ["v(xm.gclk)", "v(en)", "v(we)", "v(addr0)", "v(din0)"],
+        "hold_lp": ["v(xm.gclk)", "v(en)", "v(we)", "v(addr0)", "v(din0)"],
     }
     return common + inner.get(name, [])
 
