@@ -72,6 +72,26 @@ An early gl_well gated its VWWL-side pull-up from a VDD-side node that floated w
 missing, so VNW stuck at 0.41 V with VWWL first at ss_cold. Gating that device from the VDD rail
 itself and adding the lp_n gate fixed it.
 
+The registers of the sequencer took their inputs straight from the pins but their clock through
+the clock gate, 0.11 to 0.81 ns after CLK, so the hold at the pin was negative. With every input
+changing 0.3 ns after CLK at tt, 136 of 256 bits read back wrong. gl_input now delays every input
+through stages of the clock path's kind, and the hold at the pin is at most 0.06 ns at every
+corner in both modes (section 10).
+
+In sleep both nodes of each output latch collapse with VDDP, and on wake the latch resolved by a
+race. A PMOS in gl_sense now holds the latch's store node high while iso_n is low, so q and DOUT
+stay low until the first read. The project row dout_after_wake holds it at every corner.
+
+The first hold_lp runs stopped with 'timestep too small' at ss_cold, 6.5 and 9.2 ns into the run,
+before any clock edge. Isolation is released slowly from the preloaded state, and with DIN at all
+ones the master latches of the 16 DIN registers flipped together as their reset ended, inside a
+5 ns step. Idle cycles now leave DIN as it was, so DIN is low until the first write. With gl_input
+in place, pattern_lp at ss_cold then stopped in the same way at 13.75 ns, because the first DIN
+change, at 10 ns, now reaches the registers 1.8 ns later, while their reset ends. The inputs of
+every later cycle change at a falling clock edge, inside the step grid after it, but those of the
+first cycle had no edge before them. The grid now also follows the falling edge before the first
+cycle, and the same deck ran past 60 ns at ss_cold in 1,702 iterations.
+
 3. Simulation cost
 ==================
 
@@ -804,6 +824,13 @@ agree within 0.08 ns on every step (t_wake 8.97 against 8.89 ns). A 1 pS shunt o
 no conductance, and it lowers VDDA at the wake by 6 mV at tt. A wake run costs 6 to 7 CPU minutes
 (12,400 to 14,000 iterations).
 
+The output latches are preset during isolation. A 0.3 um PMOS in each gl_sense pulls the store
+node to VDDP while iso_n is low, which beats the 0.15 um feedback stack, so q is low when isolation
+ends and DOUT stays low until the first read. The wake bench counts DOUT rises between the release
+of isolation and the first rising edge (dout_pulses_before_read), which the project row
+dout_after_wake holds at 0, and it gave 0 at tt and ss_cold with the preset in place (wake bench,
+schematic).
+
 7. Read path under mismatch
 ===========================
 
@@ -1311,29 +1338,30 @@ these pairings was not run.
 8.3 Failures
 ------------
 
-No block stopped working at a crossing, and no row was missed. Two bench checks report a failure
-that the waveforms do not show. Both decks are unchanged, and the fix of each is given below.
+No block stopped working at a crossing, and no row was missed. Two bench checks reported a failure
+that the waveforms did not show, and both decks have been mended as given below.
 
-sequencer_tt at ss_cold_high prints violations = 15. The deck counts the rising edges of each
-phase signal as mean(steps gt 0) times length(steps) and compares the product with the expected
+sequencer_tt at ss_cold_high printed violations = 15. The deck counted the rising edges of each
+phase signal as mean(steps gt 0) times length(steps) and compared the product with the expected
 count for equality. This run has 7,307 points, and 4/7,306 times 7,306 gives 3.9999999999999996 in
 double precision, so each of the 15 counts of a signal that has pulses is taken as wrong. The deck
 run by hand with each check printed found 4 rises of wlr, 2 of fbo, 2 of wd_en, 4 of pre_n, 2 of
 the latch enable and none of wlw at each of the three levels, and every ordering, quiet-phase and
-address check passed, so the sequencer works at this corner. The fix is to compare the count with
-a tolerance, for example abs(rises - count) gt 0.5, in benches/sequencer_tt.sp.
+address check passed, so the sequencer works at this corner. The deck now compares the count with
+a tolerance, abs(rises - count) gt 0.5, and prints violations = 0 at ss_cold_high (`signoff sim
+tools/crossings.toml sequencer_tt --corner ss_cold_high`).
 
-level_shift at ss_cold_bcs flags the read shifter as not flipping in both pairs with VDD at
+level_shift at ss_cold_bcs flagged the read shifter as not flipping in both pairs with VDD at
 0.76 V, and the locked ss_cold run (`signoff sim signoff/gislatch.toml level_shift --corner
-ss_cold`) flags the same two pairs, so the crossing is not the cause. The deck takes the released
+ss_cold`) flagged the same two pairs, so the crossing was not the cause. The deck took the released
 level of rg as its maximum from 7.5 to 8 ns, 1.5 to 2 ns after the read input falls at 6 ns. At
 ss, 0 C and 0.76 V the predecode and row gate hold rsel high until 7.98 ns, 1.56 ns after wlr
 has fallen through half the supply, so rg is still at 3 mV (0.10 V with VWWL 1.32 V) in that
 window. rg crosses half of VWWL 0.19 ns after rsel falls and is at 1.07 V by 9 ns (deck run by
 hand with rg, rg_b and rsel saved). The shifter flips. The write shifter passes because its
-window starts 3.5 ns after its input falls. The fix is to sample the released level a fixed time
-after the measured fall of rsel, or to start the write phase later and give the read phase the
-same 3.5 ns. The 1.56 ns from wlr to rsel at 0.76 V and ss_cold is well inside the 50 ns low phase
+window starts 3.5 ns after its input falls. The deck now takes the released level of rg from 9.5
+to 10 ns, 3.5 ns after the read input falls as in the write phase, and the locked ss_cold run
+flips every shifter in all four supply pairs. The 1.56 ns from wlr to rsel at 0.76 V and ss_cold is well inside the 50 ns low phase
 of low-power mode.
 
 With VDD above VWWL in fast mode the read pull-ups see their gate at VWWL and conduct, as the
@@ -1535,3 +1563,140 @@ CPU-minutes against the 35 of their row of the budget. Five runs at once took 48
 The operating point of the awake macro takes about 950 iterations and the two 0.1 ns step grids
 over the write and the wake most of the rest, while the 20 us sleep at TMAX 500 ns costs few
 points.
+
+10. Input hold at the CLK pin
+============================
+
+The registers of gl_sequencer take their clock from the clock gate in gl_power, so they sample
+their inputs later than the CLK pin. A host that drives ADDR, WE, EN and DIN from flip-flops on
+the same clock moves them 0.15 ns or more after its edge, so the hold at the pin must be at most
+0.15 ns. Without a delay on the inputs, a write of 16 words followed by 16 reads with every input
+changing 0.3 ns after CLK read 136 of 256 bits wrong at tt.
+
+gl_input delays each input through two stages of the clock path's kind, an inverter and a gate
+with a series PMOS pair, scaled to a tenth of the clock inverter and clock gate and loaded about
+twice as heavily for their size. Both paths are CMOS stages on the same supply, so the input delay
+follows the clock insertion with process, supply and temperature, in both modes. The stages sit
+on VDDP, so they collapse in sleep and add no sleep current.
+
+The pin_timing bench holds gl_power, gl_input and gl_sequencer with the sequencer's output loads.
+Its inputs toggle once every period plus 60 ps, so each clock edge sees the change 60 ps later than
+the one before, from 1.5 ns before the edge to 0.3 ns after it. A register is wrong where it does
+not hold its pin's level at the clock pin's edge. Setup and hold are the edges of the offsets that
+every register passes, to within the 60 ps step, so a hold of 0.06 ns can be an actual hold of
+0 ns or less. The table gives the bench at every corner in both modes (schematic, `signoff sim
+signoff/gislatch.toml pin_timing --at lp=0` and `--at lp=1`, run at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - CLK to gclk
+     - Input pin to register
+     - Setup at the pin
+     - Hold at the pin
+   * - tt, fast
+     - 0.148 ns
+     - 0.261 ns
+     - 0.242 ns
+     - 0.057 ns
+   * - ss_cold, fast
+     - 0.227 ns
+     - 0.447 ns
+     - 0.482 ns
+     - 0.056 ns
+   * - ff_hot, fast
+     - 0.107 ns
+     - 0.177 ns
+     - 0.121 ns
+     - 0.059 ns
+   * - sf_cold, fast
+     - 0.169 ns
+     - 0.301 ns
+     - 0.359 ns
+     - 0.044 ns
+   * - fs_hot, fast
+     - 0.198 ns
+     - 0.356 ns
+     - 0.367 ns
+     - 0.052 ns
+   * - tt, low-power
+     - 0.410 ns
+     - 0.748 ns
+     - 0.957 ns
+     - 0.033 ns
+   * - ss_cold, low-power
+     - 0.805 ns
+     - 1.768 ns
+     - 1.484 ns
+     - 0.017 ns
+   * - ff_hot, low-power
+     - 0.241 ns
+     - 0.389 ns
+     - 0.482 ns
+     - 0.057 ns
+   * - sf_cold, low-power
+     - 0.477 ns
+     - 0.875 ns
+     - 1.288 ns
+     - 0.029 ns
+   * - fs_hot, low-power
+     - 0.488 ns
+     - 0.910 ns
+     - 1.096 ns
+     - 0.044 ns
+
+ff_hot in fast mode has the least margin. There the registers sample 0.06 to 0.12 ns before the
+clock pin's edge, which leaves about 0.2 ns to the host's 0.15 ns.
+The first cut loaded each stage with 12 fF and gave 3.09 ns from pin to register at ss_cold in
+low-power mode, against 0.80 ns of clock insertion, because its series pair carried four times
+the clock gate's load a micron. With 4 fF the setup at the pin is at most 1.48 ns, in low-power
+mode where the cycle is 100 ns, and 0.48 ns in fast mode.
+
+The hold_fast and hold_lp benches run the whole macro with every input changing 0.15 ns after the
+clock's rising edge at the sources (0.08 to 0.14 ns between the pins, printed as
+input_change_ns, because the CLK pin's buffer drives a heavier load). After an idle cycle come a
+write with a one-cycle EN pulse, an idle cycle, two back-to-back writes of complementary data,
+three back-to-back reads, an idle cycle and a read with a one-cycle EN pulse, and every read must
+return its word. A hold failure shows as a lost access or as the next cycle's address or data, so
+the project rows hold_fast and hold_lp allow no bit error at ss_cold and ff_hot. The back-to-back
+writes also give the case of DIN changing right after the rising edge while the previous write's
+wordline may still be high, which the design review found at fs_hot in low-power mode, so hold_lp
+was also run once at fs_hot outside CI. The table gives the runs (`signoff sim`, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Bit errors
+     - Inputs after CLK, at the pins
+     - Slowest access
+     - Iterations, CPU
+   * - hold_fast, ss_cold
+     - 0
+     - 0.133 ns
+     - 3.70 ns
+     - 7,778, 5.3 min
+   * - hold_fast, ff_hot
+     - 0
+     - 0.135 ns
+     - 1.73 ns
+     - 7,963, 4.5 min
+   * - hold_lp, ss_cold
+     - 0
+     - 0.082 ns
+     - 13.73 ns
+     - 14,252, 8.0 min
+   * - hold_lp, ff_hot
+     - 0
+     - 0.121 ns
+     - 3.81 ns
+     - 12,849, 6.7 min
+   * - hold_lp, fs_hot (outside CI)
+     - 0
+     - 0.117 ns
+     - 6.95 ns
+     - 14,264, 10.1 min
+
+The four runs of the rows take 24.5 CPU-minutes, within the 25 of the run budget. A cell that
+flipped after the write's CLK fall would show as a bit error in the reads.

@@ -32,8 +32,10 @@ The table lists each finding with its failing case, its severity, the fix and th
      - DIN is registered on the rising edge and held until the write driver is released. Release
        and precharge are timed from the wordline fall.
      - pattern_fast and pattern_lp, with DIN changing at the falling edge of CLK and carrying the
-       complement of the stored word during reads. The second run with DIN changing right after
-       the rising edge is not run yet.
+       complement of the stored word during reads. The project rows hold_fast and hold_lp change
+       DIN 0.15 ns after the rising edge between back-to-back writes of complementary data, at
+       ss_cold and ff_hot in both modes, and fs_hot in low-power mode ran once outside CI, all with
+       0 bit errors. A cell that flipped after CLK fell would show as a bit error in the reads.
    * - R2
      - The output latch opens in write cycles, and a read of 0 at ss_cold shows a 1 ns pulse on
        DOUT while the bitline is still high.
@@ -41,7 +43,7 @@ The table lists each finding with its failing case, its severity, the fix and th
      - The latch opens only in read cycles, at the trip of a replica column that reads 0 on a
        bitline loaded to trip after the slowest data column, and closes before precharge.
      - access, which counts DOUT edges per bit per cycle (dout_edge_faults), with writes between
-       the reads.
+       the reads, held at 0 at every corner by the project row access_dout_edges.
    * - R3
      - A fast-mode write of 1 at sf_cold and 1.08 V passes about 0.65 V to Q, and mismatch can erase
        the margin to the INV1 trip.
@@ -57,7 +59,8 @@ The table lists each finding with its failing case, its severity, the fix and th
      - high
      - The n-wells of devices that see both rails sit on a well switch (the higher of VDD and
        VWWL). Isolation holds the pull-ups off and the pull-downs on until both rails are up.
-     - rows bench at the supply pairings. The power-up bench in either rail order is not built yet.
+     - rows bench at the supply pairings, and the project row powerup_wordline (powerup bench, both
+       rail orders and modes, ss_cold and ff_hot), which is not met (section 6, K1).
    * - R5
      - Sleep current at ff_hot recomputed at 1.4 to 1.7 uA, above the 1 uA limit.
      - high
@@ -83,7 +86,10 @@ The table lists each finding with its failing case, its severity, the fix and th
      - medium
      - SLEEP changes only while CLK is low, at least one cycle after the last access. A latch-based
        clock gate on VDD captures it and the clock is stopped low in sleep.
-     - The wake variants with SLEEP at 0.5, 1, 2 and 4 ns after a write edge are not built yet.
+     - Project rows sleep_after_write, sleep_fall_clock_high and sleep_fall_clock_high_wordlines
+       (sleep_timing bench at fs_hot): 0 lost bits and no early wordline in every variant. At
+       ss_cold VDDP does not collapse within a sleep short enough to simulate, so that corner
+       has two runs by hand with legal SLEEP timing only (signoff/pending).
    * - R9
      - VDDA needs 50 to 100 us to settle in sleep at ss_cold, and an unsettled VDDA is the easy case.
      - high
@@ -137,9 +143,11 @@ a clean clone. The table lists each finding with the fix and the run that covers
      - At ss_cold the replica bitline trips only 0.21 ns after the first data bitline, less than
        the mismatch spread of the slowest of 256 cells.
      - high
-     - Not fixed yet. The replica rule is in the architecture (several replica cells a row on a
-       heavier bitline, or extra load in low-power mode).
-     - Not run yet. Planned with the corner closure as a read-path bench with 40 samples.
+     - None needed. In simulation a column's sense trip spreads by 3.5% a sigma at 1.08 V and
+       6.8% at 0.76 V, about half the estimate, so the single replica cell a row holds.
+     - Project row read_path_margin (read_path bench, 40 samples at ss_cold and sf_cold, both
+       modes): the latch opens at least 0.39 ns (fast) and 1.16 ns (low-power) after the slowest
+       data column in every sample.
    * - L3
      - The sleep bench stored data that split few columns, while a checkerboard splits every
        column 8 and 8 and costs about 0.5 uA in the array at ff_hot.
@@ -161,16 +169,19 @@ a clean clone. The table lists each finding with the fix and the run that covers
    * - L6
      - The output latches have no reset, so DOUT shows stale data after a wake.
      - medium
-     - Not fixed yet. The output latches are to be preset during isolation.
-     - The wake bench prints the DOUT pulses between the release of isolation and the first read (0
-       at every corner). The preset is planned with the corner closure.
+     - A PMOS in each gl_sense holds the latch's store node high while iso_n is low, so DOUT
+       stays low until the first read.
+     - The wake bench counts the DOUT rises between the release of isolation and the first read,
+       held at 0 at every corner by the project row dout_after_wake.
    * - L7
      - The registers see their clock 0.29 to 0.43 ns after CLK (before the clock gate was resized,
        L10), so a host that moves ADDR 0.2 to 0.3 ns after the edge writes the wrong word.
      - high
-     - Not fixed yet. The inputs are to be delayed inside the macro through gates of the clock
-       path's kind.
-     - Not run yet. Planned with the corner closure as a hold bench with inputs 0.15 ns after CLK.
+     - gl_input delays every input through an inverter and a series-PMOS gate, scaled from the
+       clock inverter and clock gate, so the delay follows the clock insertion.
+     - pin_timing at every corner in both modes (hold at the pin at most 0.06 ns, design notes
+       section 10), and the project rows hold_fast and hold_lp (whole macro, inputs 0.15 ns after
+       CLK, ss_cold and ff_hot).
    * - L8
      - The delay chain takes 1.22 ns of the 3.85 ns access at ss_cold.
      - low
@@ -228,8 +239,8 @@ kit's mismatch coefficients. The table gives the findings.
      - The replica column on 1.33 times a data bitline's load trips before the slowest bitline in
        about a third of macros at 1.08 V and nearly all at 0.76 V.
      - high
-     - Not fixed yet (as L2).
-     - Not run yet. Planned with the corner closure, in both modes.
+     - As L2.
+     - As L2, in both modes.
    * - C3
      - With only the leaf cells drawn, the schematic's wire loads would be counted twice and the
        figure still called extracted.
@@ -239,13 +250,13 @@ kit's mismatch coefficients. The table gives the findings.
    * - C4
      - The input hold at the CLK pin is negative as built.
      - high
-     - Not fixed yet (as L7).
-     - Not run yet. Planned with the corner closure.
+     - As L7.
+     - As L7, with a one-cycle EN pulse and back-to-back accesses in both modes.
    * - C5
      - DOUT rises when isolation is released after a wake, because the output latch resolves by a
        race.
      - medium
-     - Not fixed yet (as L6).
+     - As L6.
      - The wake bench prints the DOUT pulses after the release of isolation.
 
 5. Review of the changed budget and of the 0.7 V row
@@ -308,3 +319,48 @@ target whose results are recorded. The table gives the findings of that review.
        and every margin is printed.
      - Not run yet (model). make pattern-0v7 gives the transistor figures beside which the
        margins will be read.
+
+6. Findings of the corner closure
+=================================
+
+The corners were closed with the benches of the reviews above, and the block benches were run at
+the crossings of the specification's ranges. The table gives what these runs found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At power-up an unselected wordline rises above 100 mV in 5 of 8 cases. With VWWL missing
+       the read level shifters leave every read pull-up on (3.2 mA at ff_hot in fast mode), and
+       with VDD missing the wordline pull-downs have no gate drive while the write pull-ups leak.
+     - high
+     - Read level shifters on VNW, and a hold-down on each wordline driven while VDD is missing
+       (design notes, section 9).
+     - Project row powerup_wordline, listed in signoff/pending while it is not met.
+   * - K2
+     - Two block benches reported failures that the waveforms did not show: sequencer_tt compared
+       a floating-point edge count for equality, and level_shift sampled the read shifter's
+       released level before rsel had fallen at ss_cold and 0.76 V.
+     - low
+     - Both decks were mended (design notes, section 8.3).
+     - sequencer_tt at ss_cold_high and level_shift at ss_cold, rerun after the change.
+   * - K3
+     - With VDD at 1.32 V and VWWL at 1.08 V in fast mode, the idle read pull-ups draw 19.5 uA from
+       VDDA at ff_hot, against the few uA that the architecture accepts.
+     - low
+     - None. No row limits active current at ff_hot, and in sleep the clamped VDDA stays below
+       VWWL. The read level shifters on VNW (K1) would end it.
+     - level_shift at ff_hot by hand (design notes, section 8.3).
+   * - K4
+     - At ss_cold VDDP is still at 0.88 V after 400 us of sleep, because every leakage is small
+       there, so a short sleep does not reach the collapsed state and sense stages sit on a
+       middle supply.
+     - medium
+     - None. The sleep current row is at ff_hot, where VDDP collapses to 0.03 V.
+     - sleep_timing by hand at ss_cold (design notes, section 9.2), listed in signoff/pending.

@@ -62,6 +62,11 @@ class Sequence:
         if not self.grid_ns:
             return []
         times = []
+        # the inputs of the first cycle change at the falling edge before it, which has no
+        # clock edge of its own
+        before = self.edge(0) + self.edge_ns - self.period_ns / 2
+        if before > 0:
+            times += [before + after for after in self._grid_offsets(self.grid_fall_ns)]
         for index in range(len(self.cycles)):
             rise = self.edge(index) + self.edge_ns
             for start, length in ((rise, self.grid_rise_ns),

@@ -11,11 +11,41 @@ close to the hold margin.
 ```
  CLK EN WE ADDR DIN MODE SLEEP            VDD                 VWWL
    |                     |                 |                    |
+ gl_input (VDDP)         |                 |                    |
+   |                     |                 |                    |
  gl_sequencer (VDDP)   gl_power: sleep latch, clock gate, headers A and P, clamp,
    |   |    |          isolation, DOUT drivers, well switch (VNW)
  gl_rows  phases  ---> gl_array: 16 x 16 gl_bitcell and a gl_replica column
    |                   gl_column x17 and gl_sense x17 ---> DOUT[15:0]
 ```
+
+## Ports
+
+Inputs are sampled on the rising edge of CLK. Setup and hold are stated at the CLK pin, so they
+include the clock gate in gl_power and the input delay in gl_input.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. A rising edge with EN high starts an access |
+| EN | input | Access enable |
+| WE | input | 1 writes DIN, 0 reads |
+| ADDR[3:0] | input | Word address |
+| DIN[15:0] | input | Write data |
+| DOUT[15:0] | output | Read data. Changes once a read, holds through writes, low in sleep and from wake until the first read |
+| MODE | input, static | 1 fast, 0 low-power. Changed only with EN low for one cycle |
+| SLEEP | input | 1 enters sleep. Changes only while CLK is low, at least one cycle after the last access |
+| VDD | supply | Array and periphery, 1.08 to 1.32 V fast, 0.76 to 0.84 V low-power |
+| VWWL | supply | Write-wordline rail, 1.08 to 1.32 V |
+| VSS | ground | |
+
+The table gives the setup and hold of EN, WE, ADDR and DIN at the CLK pin, the worst over the five
+corners (pin_timing bench, schematic, design notes section 10). The hold is resolved to 60 ps, so
+0.06 ns can stand for an actual hold of 0 ns or less.
+
+| Mode | Setup | Hold |
+|---|---|---|
+| Fast | 0.48 ns | 0.06 ns |
+| Low-power | 1.48 ns | 0.06 ns |
 
 ## Results
 
@@ -43,6 +73,11 @@ The design notes give the cost of each run and the settings behind it.
 | Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
 | Active power, alternating read and write | power | tt | 0.240 mW | at most 0.5 mW | schematic |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
+| Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses (signoff sim) | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | schematic |
+| Latch enable after the slowest data column, 40 samples (signoff sim) | read_path | ss_cold, sf_cold | at least 0.39 ns fast, 1.16 ns low-power | at least 0 ns | schematic |
+| DOUT rises between wake and the first read (signoff sim) | wake | tt, ss_cold | 0 | 0 | schematic |
+| SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high (signoff sim) | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | schematic |
+| Highest unselected wordline at power-up, either rail order (signoff sim) | powerup | ss_cold, ff_hot | up to 192.1 mV, not met | at most 100 mV | schematic |
 
 ## Use
 
@@ -56,7 +91,8 @@ Run the tests (pytest, then the whole sign-off), and the macro's pattern at the 
     make test
     make pattern
 
-Two records are too long for CI and are made by hand, and their results are kept in the design
+Three records are too long for CI and are made by hand, and their results are kept in the design
 notes. `make pattern-0v7` runs the low-power pattern at 0.7 V on transistors at the five corners
-(five runs side by side, 34 to 48 minutes each), and `make sleep-ones` the sleep current with all ones
-stored.
+(five runs side by side, 34 to 48 minutes each), `make sleep-ones` the sleep current with all ones
+stored, and `make crossings` the block benches at the crossings of the supply, temperature and
+passive ranges (tools/crossings.toml, outside signoff/ so that CI does not run it).
