@@ -177,7 +177,7 @@ xpblk3       blk3         blk3_n       vddp         vddp  sg13_lv_pmos  w=1.2u  
 * One row
 * -----------------------------------------------------------------------------
 
-.subckt gl_row read_a write_a fb_a blk iso iso_n wl w wb vddp vdda vwwl vnw vss
+.subckt gl_row read_a write_a fb_a blk iso iso_n hold wl w wb vddp vdda vwwl vnw vss
 
 * row gates, vddp
 xnrsel_a     rsel_n       read_a       rsel_s       vss   sg13_lv_nmos  w=0.6u  l=0.13u
@@ -207,16 +207,19 @@ xppd_i       pd           iso_n        vdda         vdda  sg13_lv_pmos  w=1u    
 xppd_r       pd_t         rsel         vdda         vdda  sg13_lv_pmos  w=1u    l=0.13u
 xppd_w       pd           wsel         pd_t         vdda  sg13_lv_pmos  w=1u    l=0.13u
 
-* read level shifter, vwwl
-xlsr_ps      rg_x         rsel         vwwl         vnw   sg13_lv_pmos  w=0.6u  l=0.13u
-xlsr_pi      rg_x         iso_n        vwwl         vnw   sg13_lv_pmos  w=0.15u l=0.4u
+* read level shifter, vnw
+* Supplied from vnw, so rg can turn off the read pull-up whenever vdda is up,
+* with vwwl missing or below vdd.
+xlsr_ps      rg_x         rsel         vnw          vnw   sg13_lv_pmos  w=0.6u  l=0.13u
+xlsr_pi      rg_x         iso_n        vnw          vnw   sg13_lv_pmos  w=0.15u l=0.4u
 xlsr_pa      rg           rg_b         rg_x         vnw   sg13_lv_pmos  w=0.6u  l=0.13u
-xlsr_pt      rg_y         rsel_n       vwwl         vnw   sg13_lv_pmos  w=0.3u  l=0.3u
+xlsr_pt      rg_y         rsel_n       vnw          vnw   sg13_lv_pmos  w=0.3u  l=0.3u
 xlsr_pb      rg_b         rg           rg_y         vnw   sg13_lv_pmos  w=0.3u  l=0.3u
 xlsr_na      rg           rsel         rg_s         vss   sg13_lv_nmos  w=1u    l=0.13u
 xlsr_ni      rg_s         iso_n        vss          vss   sg13_lv_nmos  w=1u    l=0.13u
 xlsr_nb      rg_b         rsel_n       vss          vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xlsr_nf      rg_b         iso          vss          vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xlsr_nh      rg_b         hold         vss          vss   sg13_lv_nmos  w=0.3u  l=0.13u     ; stands in for xlsr_nf while vdda is missing
 
 * write level shifter, vwwl
 xlsw_ps      wg_x         wsel         vwwl         vnw   sg13_lv_pmos  w=0.6u  l=0.13u
@@ -228,11 +231,13 @@ xlsw_na      wg           wsel         wg_s         vss   sg13_lv_nmos  w=1u    
 xlsw_ni      wg_s         iso_n        vss          vss   sg13_lv_nmos  w=1u    l=0.13u
 xlsw_nb      wg_b         wsel_n       vss          vss   sg13_lv_nmos  w=0.6u  l=0.13u
 xlsw_nf      wg_b         iso          vss          vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xlsw_nh      wg_b         hold         vss          vss   sg13_lv_nmos  w=0.3u  l=0.13u     ; else wg_b wins the race up with vwwl at ss_cold and the write pull-ups conduct
 
 * wordline driver
 xpwlr        wl           rg           vdda         vnw   sg13_lv_pmos  w=2u    l=0.13u
 xpwlw        wl           wg           vwwl         vnw   sg13_lv_pmos  w=1u    l=0.3u
 xnwl         wl           pd           vss          vss   sg13_lv_nmos  w=1.5u  l=0.13u
+xnwl_h       wl           hold         vss          vss   sg13_lv_nmos  w=0.3u  l=0.13u     ; holds wl low while vdda is missing, pd has no supply then
 
 * feedback drivers, vdda, held idle by iso
 xnw_a        w            fsel         w_s          vss   sg13_lv_nmos  w=1.2u  l=0.13u
@@ -258,21 +263,36 @@ xpredecode row0 row1 row2 row3 wlr wlw fbo read_a0 read_a1 read_a2 read_a3
 + write_a0 write_a1 write_a2 write_a3 fb_a0 fb_a1 fb_a2 fb_a3 blk0 blk1 blk2 blk3
 + vddp vss gl_predecode
 
-xrow0    read_a0   write_a0  fb_a0  blk0  iso  iso_n  wl0   w0   wb0   vddp vdda vwwl vnw vss gl_row
-xrow1    read_a1   write_a1  fb_a1  blk0  iso  iso_n  wl1   w1   wb1   vddp vdda vwwl vnw vss gl_row
-xrow2    read_a2   write_a2  fb_a2  blk0  iso  iso_n  wl2   w2   wb2   vddp vdda vwwl vnw vss gl_row
-xrow3    read_a3   write_a3  fb_a3  blk0  iso  iso_n  wl3   w3   wb3   vddp vdda vwwl vnw vss gl_row
-xrow4    read_a0   write_a0  fb_a0  blk1  iso  iso_n  wl4   w4   wb4   vddp vdda vwwl vnw vss gl_row
-xrow5    read_a1   write_a1  fb_a1  blk1  iso  iso_n  wl5   w5   wb5   vddp vdda vwwl vnw vss gl_row
-xrow6    read_a2   write_a2  fb_a2  blk1  iso  iso_n  wl6   w6   wb6   vddp vdda vwwl vnw vss gl_row
-xrow7    read_a3   write_a3  fb_a3  blk1  iso  iso_n  wl7   w7   wb7   vddp vdda vwwl vnw vss gl_row
-xrow8    read_a0   write_a0  fb_a0  blk2  iso  iso_n  wl8   w8   wb8   vddp vdda vwwl vnw vss gl_row
-xrow9    read_a1   write_a1  fb_a1  blk2  iso  iso_n  wl9   w9   wb9   vddp vdda vwwl vnw vss gl_row
-xrow10   read_a2   write_a2  fb_a2  blk2  iso  iso_n  wl10  w10  wb10  vddp vdda vwwl vnw vss gl_row
-xrow11   read_a3   write_a3  fb_a3  blk2  iso  iso_n  wl11  w11  wb11  vddp vdda vwwl vnw vss gl_row
-xrow12   read_a0   write_a0  fb_a0  blk3  iso  iso_n  wl12  w12  wb12  vddp vdda vwwl vnw vss gl_row
-xrow13   read_a1   write_a1  fb_a1  blk3  iso  iso_n  wl13  w13  wb13  vddp vdda vwwl vnw vss gl_row
-xrow14   read_a2   write_a2  fb_a2  blk3  iso  iso_n  wl14  w14  wb14  vddp vdda vwwl vnw vss gl_row
-xrow15   read_a3   write_a3  fb_a3  blk3  iso  iso_n  wl15  w15  wb15  vddp vdda vwwl vnw vss gl_row
+* vdda missing detector
+* hold stands in for pd and iso while vdda is missing at power-up. It follows
+* vnw with vdd first and vwwl with vwwl first, since vnw then lags vwwl by up
+* to 0.4 V.
+xpsense_i    sense_s      iso          vwwl         vnw   sg13_lv_pmos  w=0.15u l=0.5u    ; off in sleep, where vdda sits at the clamp level
+xpsense      sense_n      vdda         sense_s      vnw   sg13_lv_pmos  w=0.15u l=2u      ; long, so it leaks little with vwwl above vdda in low-power mode
+xnsense      sense_n      vdda         vss          vss   sg13_lv_nmos  w=0.3u  l=0.5u    ; long to leak less than xpsense while vdda is missing
+xpsense_b    sense        sense_n      vwwl         vnw   sg13_lv_pmos  w=0.15u l=0.5u    ; weak, so sense stays low while vwwl ramps
+xnsense_b    sense        sense_n      vss          vss   sg13_lv_nmos  w=0.6u  l=0.13u     ; beats xpsense_b as soon as sense_n rises
+xphold_w     hold         sense        vwwl         vnw   sg13_lv_pmos  w=1u    l=0.13u     ; 48 row gates, about 20 fF
+xphold_d     hold_s       vdda         vnw          vnw   sg13_lv_pmos  w=1u    l=0.13u     ; off once vdda is up
+xphold_n     hold         vwwl         hold_s       vnw   sg13_lv_pmos  w=1u    l=0.13u     ; off once vwwl is up
+xnhold_a     hold         vdda         vss          vss   sg13_lv_nmos  w=0.6u  l=0.13u     ; releases hold as vdda comes up
+xnhold_s     hold         sense        vss          vss   sg13_lv_nmos  w=0.6u  l=0.13u     ; keeps hold low once both rails are up
+
+xrow0    read_a0   write_a0  fb_a0  blk0  iso  iso_n  hold  wl0   w0   wb0   vddp vdda vwwl vnw vss gl_row
+xrow1    read_a1   write_a1  fb_a1  blk0  iso  iso_n  hold  wl1   w1   wb1   vddp vdda vwwl vnw vss gl_row
+xrow2    read_a2   write_a2  fb_a2  blk0  iso  iso_n  hold  wl2   w2   wb2   vddp vdda vwwl vnw vss gl_row
+xrow3    read_a3   write_a3  fb_a3  blk0  iso  iso_n  hold  wl3   w3   wb3   vddp vdda vwwl vnw vss gl_row
+xrow4    read_a0   write_a0  fb_a0  blk1  iso  iso_n  hold  wl4   w4   wb4   vddp vdda vwwl vnw vss gl_row
+xrow5    read_a1   write_a1  fb_a1  blk1  iso  iso_n  hold  wl5   w5   wb5   vddp vdda vwwl vnw vss gl_row
+xrow6    read_a2   write_a2  fb_a2  blk1  iso  iso_n  hold  wl6   w6   wb6   vddp vdda vwwl vnw vss gl_row
+xrow7    read_a3   write_a3  fb_a3  blk1  iso  iso_n  hold  wl7   w7   wb7   vddp vdda vwwl vnw vss gl_row
+xrow8    read_a0   write_a0  fb_a0  blk2  iso  iso_n  hold  wl8   w8   wb8   vddp vdda vwwl vnw vss gl_row
+xrow9    read_a1   write_a1  fb_a1  blk2  iso  iso_n  hold  wl9   w9   wb9   vddp vdda vwwl vnw vss gl_row
+xrow10   read_a2   write_a2  fb_a2  blk2  iso  iso_n  hold  wl10  w10  wb10  vddp vdda vwwl vnw vss gl_row
+xrow11   read_a3   write_a3  fb_a3  blk2  iso  iso_n  hold  wl11  w11  wb11  vddp vdda vwwl vnw vss gl_row
+xrow12   read_a0   write_a0  fb_a0  blk3  iso  iso_n  hold  wl12  w12  wb12  vddp vdda vwwl vnw vss gl_row
+xrow13   read_a1   write_a1  fb_a1  blk3  iso  iso_n  hold  wl13  w13  wb13  vddp vdda vwwl vnw vss gl_row
+xrow14   read_a2   write_a2  fb_a2  blk3  iso  iso_n  hold  wl14  w14  wb14  vddp vdda vwwl vnw vss gl_row
+xrow15   read_a3   write_a3  fb_a3  blk3  iso  iso_n  hold  wl15  w15  wb15  vddp vdda vwwl vnw vss gl_row
 
 .ends gl_rows

@@ -1395,9 +1395,9 @@ MODE levels are run, fast mode with VDD at the corner's supply and low-power mod
 One rail ramps from 0 in 100 ns, the other follows 300 ns after the first is up, and the run ends
 300 ns after the second ramp. The parameter vdd_first selects the order and fast the mode.
 
-The table gives the highest level of any wordline over the whole run (the project row
-powerup_wordline, at most 100 mV), with the current drawn from the rail that is up while the other
-is missing (powerup bench, schematic).
+The table gives, for the rows before the change below, the highest level of any wordline over the
+whole run (the project row powerup_wordline, at most 100 mV), with the current drawn from the rail
+that is up while the other is missing (powerup bench, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1428,11 +1428,11 @@ is missing (powerup bench, schematic).
      - 822 uA
      - 0.16 uA
 
-The row fails in five of the eight runs, every VWWL-first run and ff_hot in fast mode with VDD
-first. Once both rails are up, no wordline stays above 0.04 mV, W lies within 2.4 mV of VDDA and
-WB within 1 mV of ground. During the ramps WB reached 52 mV at most. The peak supply current is
+The row failed in five of the eight runs, every VWWL-first run and ff_hot in fast mode with VDD
+first. Once both rails were up, no wordline stayed above 0.04 mV, W lay within 2.4 mV of VDDA and
+WB within 1 mV of ground. During the ramps WB reached 52 mV at most. The peak supply current was
 0.3 to 0.9 mA from VDD (3.2 mA at ff_hot in fast mode with VDD first) and 0.01 to 0.15 mA from
-VWWL, and the settled current is 4 to 15 nA at ss_cold and 1.0 to 1.8 uA at ff_hot.
+VWWL, and the settled current was 4 to 15 nA at ss_cold and 1.0 to 1.8 uA at ff_hot.
 
 Two causes were read from the waveforms.
 
@@ -1447,38 +1447,172 @@ Two causes were read from the waveforms.
   from VWWL into the floating wordlines, which sit at 145 mV at ss_cold in fast mode and reach 172
   to 192 mV as VDDA comes up with VDD, before isolation takes hold.
 
-Both need changes in gl_rows, which lie outside the power block, and neither has been made in the
-netlist.
+Both causes lie in gl_rows. Two changes were first tried by hand in a copy of gl_rows.
 
-- VDD first. The three PMOS of the read level shifter (xlsr_ps, xlsr_pi, xlsr_pt) take their source
-  from VNW in place of VWWL. VNW is the higher rail whenever one is missing and never below VDDA,
-  so the read pull-up can always be turned off. In fast mode its gate then reaches VDD, which also
-  ends the leakage of the read pull-ups with VDD above VWWL (section 5). This change was tried by
-  hand in a copy of gl_rows on the four VDD-first decks. At ff_hot the wordline peak fell from
-  137.9 to 74.7 mV in fast mode and from 77.6 to 69.4 mV in low-power mode, and the current with
-  VWWL missing from 3,160 to 1.8 uA and from 822 to 1.1 uA. At ss_cold, though, the peak rose from
-  86.3 to 104.9 mV in fast mode and from 81.7 to 99.3 mV in low-power mode, late in the VDD ramp
-  (80 and 104 ns). The cause of that rise was not separated, so the VDD-first order at ss_cold
-  stays open even with this change.
-- VWWL first. Each wordline gets a second pull-down NMOS whose gate is high while VDD is missing,
-  driven from VNW by an inverter in gl_power with VDD as its input and a long PMOS, as the well
-  switch already does (xlpi), so that it stays low in low-power mode with VWWL above VDD. This has
-  not been simulated. Moving the source of the isolation PMOS of the pull-down gate (xppd_i) from
-  VDDA to VNW was tried by hand and rejected. It held the wordlines at 60 mV at ff_hot in low-power
-  mode with VWWL first, but a gate at VDD cannot turn off a PMOS whose source sits at VWWL, so
-  62 uA flowed from VWWL into VDDA once both rails were up.
+- VDD first. The three PMOS of the read level shifter (xlsr_ps, xlsr_pi, xlsr_pt) took their
+  source from VNW in place of VWWL. VNW is the higher rail whenever one is missing and never below
+  VDDA, so the read pull-up can always be turned off. In fast mode its gate then reaches VDD, which
+  also ends the leakage of the read pull-ups with VDD above VWWL (section 5). On the four VDD-first
+  decks at ff_hot the wordline peak fell from 137.9 to 74.7 mV in fast mode and from 77.6 to
+  69.4 mV in low-power mode, and the current with VWWL missing from 3,160 to 1.8 uA and from 822 to
+  1.1 uA. At ss_cold, though, the peak rose from 86.3 to 104.9 mV in fast mode and from 81.7 to
+  99.3 mV in low-power mode, late in the VDD ramp (80 and 104 ns).
+- VWWL first. Moving the source of the isolation PMOS of the pull-down gate (xppd_i) from VDDA to
+  VNW was rejected. It held the wordlines at 60 mV at ff_hot in low-power mode with VWWL first, but
+  a gate at VDD cannot turn off a PMOS whose source sits at VWWL, so 62 uA flowed from VWWL into
+  VDDA once both rails were up.
 
-The supply current has no limit in the specification. Apart from the crowbar above, its peak
-comes during the ramps, 0.3 to 0.9 mA from VDD and 0.01 to 0.15 mA from VWWL, as the rails, header
-gates and row lines charge, and a board's slower ramp should lower it (not run). The crowbar lasts
-as long as the board keeps VWWL off after VDD, so it is bounded only by the board's sequencing
-until the read level shifter is moved to VNW.
+The powerup deck was then run by hand with the internal nodes of row 0 saved (rg, pd, wg, wg_b,
+rsel, wsel), which showed three further causes. Unless marked as before the change, the levels
+below come from attempt 2 in the table further down, which has the read level shifter on VNW.
+
+- VDD first at ss_cold. Below about 0.6 V of VDD no device on VDD conducts. At 65 to 67 ns the well
+  switch turns on and VNW steps from 0.15 to 0.52 V, while VDDA stays below 0.14 V until VDD reaches
+  0.70 V at 75 ns, because header A turns on late. pd, which follows VDDA through xppd_i, reaches
+  0.46 V only at 79.8 ns. The wordlines float in that window. The step of VNW couples them up
+  through the drain junctions of their pull-ups (14 to 43 mV), and rg couples them up further as it
+  rises with its rail. With the read level shifter on VNW, rg rises from 0.22 to 0.71 V between 70
+  and 75 ns, so the change above raised the peak at ss_cold.
+- VWWL first, while VWWL ramps. With VDD missing, iso is at 0 and nothing sets either level
+  shifter, whose two PMOS race up with VWWL. Before the change, at ss_cold in fast mode, the write
+  shifter settled with wg at VWWL and the read shifter the wrong way (rg at 0.41 V), and the
+  wordlines floated up to 145 mV on the leakage of the write pull-ups. With the read shifter on VNW,
+  VNW lagged VWWL further (0.36 against 0.47 V at VWWL 0.75 V), the write shifter settled the wrong
+  way, and wg stayed at 0.72 V against 1.08 V. The write pull-ups were then partly on and lifted the
+  wordlines to 362 mV.
+- VWWL first, while VDD ramps. pd follows VDDA, which stays near 0 until header A turns on at VDD
+  0.71 V. Before the change, at ss_cold in fast mode, the wordlines floated until pd reached 0.46 V
+  at 479.8 ns, and they peaked at 176.6 mV just then, as VDDA stepped up and VNW changed over from
+  VWWL to VDD.
+
+The rows now hold their wordlines low by themselves while VDDA is missing. The read level shifter
+runs from VNW, as above. A detector in gl_rows drives a node, hold, that is high until VDDA passes
+an NMOS threshold. The node hold turns on a small NMOS on each wordline (xnwl_h, 0.3 um) and one on
+the inner node of each level shifter (xlsr_nh, xlsw_nh), which stand in for pd and iso while these
+have no supply. The detector has two pull-up paths. With VDD first, a PMOS pair from VNW gated by
+VDDA and VWWL (xphold_d, xphold_n) lets hold follow VNW. With VWWL first, a two-stage chain on VWWL
+sets it, because VNW lags. Its input stage has a long PMOS (0.15/2 um), as the well switch has
+(xlpi), so it draws little with VWWL above VDDA in low-power mode. In sleep VDDA stays at the clamp
+level, so hold stays low. No port of gl_rows changed, so gl_macro and the macro decks are as before.
+
+The table gives each attempt with the highest wordline of the eight runs (powerup bench,
+schematic). Attempts 2 and 3 ran as the powerup deck by hand with the internal nodes saved, and
+attempts 4 to 6 through the bench. Each cell gives fast mode, then low-power mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold, VDD first
+     - ss_cold, VWWL first
+     - ff_hot, VDD first
+     - ff_hot, VWWL first
+   * - 1, none (netlist before the change)
+     - 86.3, 81.7 mV
+     - 176.6, 192.1 mV
+     - 137.9, 77.6 mV
+     - 171.7, 173.5 mV
+   * - 2, read level shifter on VNW, hold from one inverter on VNW that senses VDDP (0.15/2 um PMOS)
+     - 103.0, 97.7 mV
+     - 361.8, 361.8 mV
+     - 73.1, 67.8 mV
+     - 88.0, 88.0 mV
+   * - 3, as 2 with a second inverter, an output stage from VNW and VWWL, xlsr_nh and xlsw_nh
+     - 81.5, 78.3 mV
+     - 94.0, 94.0 mV
+     - 61.8, 56.6 mV
+     - 39.2, 39.2 mV
+   * - 4, detector that senses VDDA, chain on VWWL, pair from VNW, 0.15/1 um input PMOS
+     - 77.3, 75.2 mV
+     - 51.9, 51.9 mV
+     - 55.5, 51.7 mV
+     - 35.6, 35.6 mV
+   * - 5, as 4 with a 0.15/2 um input PMOS
+     - 77.4, 75.2 mV
+     - 57.6, 57.6 mV
+     - 55.6, 51.8 mV
+     - 38.8, 38.8 mV
+   * - 6, as 5 with xpsense_i in series, off in sleep (the netlist)
+     - 77.4, 75.2 mV
+     - 62.4, 62.4 mV
+     - 55.6, 51.8 mV
+     - 41.0, 41.0 mV
+
+In attempt 2 the detector's output, with its single long PMOS, reached only 0.13 V at 75 ns with
+VDD first at ss_cold, and with VWWL first it rose only once VNW had caught up, after the write
+level shifter had latched the wrong way. In attempt 3 the second inverter followed VNW up with VWWL
+first, so hold reached only 0.47 V. Attempt 4 drew 0.49 uA from VWWL in low-power mode at ff_hot
+once both rails were up, against 0.09 uA before the change, through its input PMOS. Attempt 5 drew
+0.31 uA there, and 88.4 nA from VWWL in the rows_sleep bench at ff_hot against 35.1 nA before,
+because its input PMOS sees the clamped VDDA in sleep. In attempt 6 a PMOS gated by iso
+(xpsense_i) cuts that path in sleep, and the settled VWWL current in low-power mode at ff_hot is
+0.29 uA.
+
+The row now holds at both corners, in both orders and both modes, with 22.6 mV of margin in the
+worst run (ss_cold, fast mode, VDD first). That margin is set by the floating window before VNW
+passes a PMOS threshold, where no device can hold the wordlines, so a slower VDD ramp on a board
+should not lower it (not run). The current drawn with VWWL missing is now 0.01 uA at ss_cold and
+1.8 uA (fast mode) and 1.1 uA (low-power mode) at ff_hot, against 331 and 5.3 uA and 3,160 and
+822 uA before.
+
+Two points stay open. In fast mode with VWWL first, the well switch moves VNW from VWWL to VDD
+while VDD is still ramping, so the sources of the PMOS on VWWL are forward-biased against their well
+by up to 0.65 V for 24 ns at ff_hot (0.34 V at ss_cold), and longer with a slower ramp on a board.
+No wordline rose, but the junction current was not measured, and this is the latch-up case of the
+design review (R4). The margin at ss_cold with VDD first rests on coupling into floating wordlines
+and was checked neither under mismatch nor on an extracted netlist.
+
+The change touches every read and write, so the benches of the rows and the macro were run again
+at ss_cold and ff_hot (schematic). The table compares them with the same runs before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Before
+     - After
+   * - rows_sleep, VWWL current in sleep, ss_cold and ff_hot
+     - 0.16, 35.1 nA
+     - 0.08, 27.3 nA
+   * - rows_sleep, VDDA current in sleep, ss_cold and ff_hot
+     - 0.14, 27.9 nA
+     - 0.14, 28.1 nA
+   * - rows_sleep, highest wordline in sleep, ss_cold and ff_hot
+     - 3.2, 2.0 mV
+     - 3.2, 2.0 mV
+   * - level_shift, slowest read release, ss_cold and ff_hot
+     - 222, 132 ps
+     - 191, 83 ps
+   * - level_shift, slowest write release, ss_cold and ff_hot
+     - 209, 129 ps
+     - 212, 129 ps
+   * - access, read access at 1.08 V, ss_cold and ff_hot
+     - 3.54, 2.21 ns
+     - 3.55, 2.20 ns
+   * - sleep, sleep current at ff_hot
+     - 0.692 uA
+     - 0.702 uA
+
+Every level_shift flag was set before and after. The read release with VDD at 1.32 V and VWWL at
+1.08 V became faster (222 to 91 ps at ss_cold), because the read shifter now runs from VNW at
+1.32 V, and the releases with VDD at 0.76 V and VWWL at 1.32 V became 5 to 16 ps slower from the
+drains of xlsr_nh and xlsw_nh. The access bench counted no DOUT edge fault at either corner, and
+hold_lp at ff_hot read every bit right. In the sleep bench the current of the always-on side rose
+from 60.2 to 78.4 nA, because the read level shifter and the detector now leak from VNW, and the
+VWWL current fell from 37.5 to 29.1 nA. The sleep figure before the change comes from the sleep deck
+run by hand with the former gl_rows, and the access figures before it from the CI run of commit
+a2b72e8 (access was not run again on the former rows).
+
+The supply current has no limit in the specification. Its peak comes during the ramps, 0.3 to
+0.6 mA from VDD and 0.003 to 0.13 mA from VWWL, as the rails, header gates and row lines charge, and
+a board's slower ramp should lower it (not run).
 
 A run costs 90 to 141 s of CPU (7,500 to 7,800 iterations) with TMAX 0.25 ns. At TMAX 1 ns the run
 cost about 30 s, but the ff_hot low-power run with VWWL first stopped at 464.9 ns with 'timestep too
 small' at node vdd, while the 16 read level shifters and the reset registers switched together at
 VDD 0.46 V (section 3.1). A breakpoint grid over the two ramps with TMAX 5 ns elsewhere cost twice
-as much as TMAX 0.25 ns.
+as much as TMAX 0.25 ns. After the change a run cost 88 to 100 s (7,600 to 7,860 iterations),
+two runs at a time.
 
 9.2 SLEEP against a write
 -------------------------
