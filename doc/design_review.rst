@@ -60,7 +60,7 @@ The table lists each finding with its failing case, its severity, the fix and th
      - The n-wells of devices that see both rails sit on a well switch (the higher of VDD and
        VWWL). Isolation holds the pull-ups off and the pull-downs on until both rails are up.
      - rows bench at the supply pairings, and the project row powerup_wordline (powerup bench, both
-       rail orders and modes, ss_cold and ff_hot), which is not met (section 6, K1).
+       rail orders and modes, ss_cold and ff_hot), met after the change of K1 in section 6.
    * - R5
      - Sleep current at ff_hot recomputed at 1.4 to 1.7 uA, above the 1 uA limit.
      - high
@@ -340,9 +340,10 @@ the crossings of the specification's ranges. The table gives what these runs fou
        the read level shifters leave every read pull-up on (3.2 mA at ff_hot in fast mode), and
        with VDD missing the wordline pull-downs have no gate drive while the write pull-ups leak.
      - high
-     - Read level shifters on VNW, and a hold-down on each wordline driven while VDD is missing
-       (design notes, section 9).
-     - Project row powerup_wordline, listed in signoff/pending while it is not met.
+     - The read level shifters run from VNW, and a detector in gl_rows drives a hold-down on every
+       wordline and on each level shifter's inner node while VDDA is missing (design notes,
+       section 9.1). The well switch's forward bias with VWWL first in fast mode stays open.
+     - Project row powerup_wordline: 40.98 to 77.37 mV in all eight runs, against 100 mV.
    * - K2
      - Two block benches reported failures that the waveforms did not show: sequencer_tt compared
        a floating-point edge count for equality, and level_shift sampled the read shifter's
@@ -354,9 +355,10 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - With VDD at 1.32 V and VWWL at 1.08 V in fast mode, the idle read pull-ups draw 19.5 uA from
        VDDA at ff_hot, against the few uA that the architecture accepts.
      - low
-     - None. No row limits active current at ff_hot, and in sleep the clamped VDDA stays below
-       VWWL. The read level shifters on VNW (K1) would end it.
-     - level_shift at ff_hot by hand (design notes, section 8.3).
+     - The read level shifters now run from VNW (K1), which follows VDD in fast mode, so the read
+       pull-up gate reaches VDD and the pull-up is off.
+     - level_shift at ff_hot by hand before the change (design notes, section 8.3). The current was
+       not measured again after it.
    * - K4
      - At ss_cold VDDP is still at 0.88 V after 400 us of sleep, because every leakage is small
        there, so a short sleep does not reach the collapsed state and sense stages sit on a

@@ -77,7 +77,7 @@ The design notes give the cost of each run and the settings behind it.
 | Latch enable after the slowest data column, 40 samples (signoff sim) | read_path | ss_cold, sf_cold | at least 0.39 ns fast, 1.16 ns low-power | at least 0 ns | schematic |
 | DOUT rises between wake and the first read (signoff sim) | wake | tt, ss_cold | 0 | 0 | schematic |
 | SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high (signoff sim) | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | schematic |
-| Highest unselected wordline at power-up, either rail order (signoff sim) | powerup | ss_cold, ff_hot | up to 192.1 mV, not met | at most 100 mV | schematic |
+| Highest unselected wordline at power-up, either rail order (signoff sim) | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
 
 ## Use
 
