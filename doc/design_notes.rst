@@ -484,7 +484,7 @@ by 8, and the longest run is checked against the whole. With every part of the s
 the budget is about 680 CPU-minutes, so CI would take about 20 + 680 / 8 = 105 minutes. A bench
 over its row is made cheaper, and its row is never weakened.
 
-The table sets each bench's CPU minutes in the clean-clone CI of commit a2b72e8 (schematic, empty
+The table sets each bench's CPU minutes in the clean-clone CI of commit f758a51 (schematic, empty
 HOME, eight workers on 8 cores and nothing else on the machine) beside its row of the budget.
 
 .. list-table::
@@ -498,48 +498,53 @@ HOME, eight workers on 8 cores and nothing else on the machine) beside its row o
    * - pattern_fast
      - 1
      - 38
-     - 27.1
-     - 1,625 s
+     - 25.4
+     - 1,527 s
    * - pattern_lp, 0.76 to 0.84 V
      - 5
      - 220
-     - 240.6
-     - 3,040 s
+     - 217.1
+     - 2,722 s
    * - access
-     - 5
+     - 10 (5 from the next CI)
      - 35
-     - 26.5
-     - 340 s
+     - 48.5
+     - 316 s
    * - wake
      - 5
      - 50
-     - 35.7
-     - 456 s
+     - 34.2
+     - 444 s
    * - power and sleep (sleep_ones runs outside CI)
      - 2
      - 14
-     - 11.8
-     - 677 s
+     - 9.6
+     - 546 s
    * - snm, write_margin, write_fast, well_switch
      - 482
      - 20
-     - 2.4
+     - 2.3
      - 9 s
-   * - Read path under mismatch
+   * - Read path under mismatch (read_path)
      - 160
      - 50
-     - not built
-     -
-   * - Hold at the CLK pin
+     - 21.3
+     - 11 s
+   * - Hold at the CLK pin (hold_fast, hold_lp)
      - 4
      - 25
-     - not built
-     -
-   * - Wake-timing variants, one corner
+     - 25.0
+     - 500 s
+   * - Wake-timing variants, one corner (sleep_timing)
      - 5
      - 35
-     - not built
-     -
+     - 26.1
+     - 318 s
+   * - Power-up, either rail order (powerup)
+     - 8
+     - not in the budget
+     - 11.2
+     - 86 s
    * - model
      - 5
      - 40
@@ -561,28 +566,29 @@ HOME, eight workers on 8 cores and nothing else on the machine) beside its row o
      - not built
      -
    * - Total
-     - 500 in CI
+     - 682 in CI
      - about 680
-     - 344.0
+     - 420.7
      -
 
-pattern_lp is over its row, 240.6 CPU-minutes against 220, and its longest run, 51 minutes at
-ss_cold, is over the 44 of a run. Its iteration counts are the same in every CI of this deck (95,493
-at ss_cold), but an iteration took 27.8 ms in the CI of commit 8a05874, 29.7 ms in that of commit
-bb16569 (one hand run beside it at the lowest priority, 225.2 CPU-minutes) and 31.8 ms in that of
-a2b72e8, so the same work costs up to 14% more from one CI to the next on this machine. The row is
-not changed. The bench is the one to make cheaper next (section 3.3 lists what was measured), and
-it stays in signoff/pending as runtime-30min.
+pattern_lp is within its row, 217.1 CPU-minutes against 220, against 240.6 in the CI of commit
+a2b72e8. Its iteration counts are about 1% higher (96,465 against 95,493 at ss_cold), from gl_input
+and the step grid before the first cycle, so the drop comes from a cheaper iteration, which shows
+how much the cost of the same work moves from one CI to the next on this machine. Its longest run,
+45 minutes at ss_cold, is still over the 44 of a run and the specification's 30-minute aim, so it
+stays in signoff/pending as runtime-30min. access ran twice at each corner, once at 1.08 V for
+read_access and once at the corner's own supply for the DOUT edge row, 48.5 CPU-minutes against
+35. The edge row now takes its figure at 1.08 V from the same runs, which halves the bench's cost
+without weakening either row, since the read at 1.08 V is the slower one. The powerup bench has no
+row in the budget of the architecture. Its 8 runs cost 11.2 CPU-minutes.
 
-The CI took 3,052 s of wall time, of which the sign-off took 3,040 s, within the 90 minutes that
-the project aims at. signoff started the five pattern_lp runs together with pattern_fast and two
-access runs in its first second, and the longest of them, ss_cold at 3,040 s, set the wall time.
-The CI of commit bb16569 gave the same figures in 2,848 s but ended SIGNOFF FAIL, because the
-stretch row stretch_pattern_0v7 stood in signoff/pending under its signoff key. signoff prints a
-stretch row whose bench is missing as not measured and fails nothing under it, so the pending row
-now has a project key. A fresh clone with an empty HOME ran `make test`, which made build/venv from
-requirements.txt, passed pytest (47 tests) and started the sign-off, where it was stopped by hand,
-since the whole of it is the run of .ci/run above.
+The CI took 3,301 s of wall time, of which the sign-off took 3,292 s, within the 90 minutes that
+the project aims at. The five pattern_lp runs started first and the longest of them set the wall
+time, while the other 677 runs shared the remaining three cores. The CI of commit a2b72e8 took
+3,052 s with 500 runs and 344.0 CPU-minutes. The CI of commit bb16569 ended SIGNOFF FAIL, because
+the stretch row stretch_pattern_0v7 stood in signoff/pending under its signoff key. signoff prints
+a stretch row whose bench is missing as not measured and fails nothing under it, so the pending
+row has a project key.
 
 3.5 The 0.7 V pattern
 ---------------------

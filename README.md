@@ -50,7 +50,7 @@ corners (pin_timing bench, schematic, design notes section 10). The hold is reso
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from the clean-clone CI run of commit a2b72e8 unless the row says
+and cparasitic wire loads), from the clean-clone CI run of commit f758a51 unless the row says
 otherwise. The 0.7 V pattern is a record made outside CI by `make pattern-0v7` (design notes,
 section 3.5). In CI its stretch row reads the real-number model, which is not built yet.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
@@ -65,19 +65,20 @@ The design notes give the cost of each run and the settings behind it.
 | Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
 | Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | 0 bit errors | 0 | schematic |
 | Checkerboard then inverse, low-power mode at 0.7 V (stretch) | make pattern-0v7, commit e08fc17 | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 4.270 us in cycle 42, with 0 bit errors in the 16 reads before it | 0 | schematic |
-| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 6.58, 13.70, 3.79, 8.85, 6.94 ns; at 0.7 V (make pattern-0v7) 11.20, 22.35, 6.24, 12.94, 9.22 ns, sf_cold over the reads before its stall | at most 40 ns | schematic |
-| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 2.75, 3.54, 2.21, 2.76, 2.78 ns | at most 5 ns | schematic |
-| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.32, 8.65, 6.73, 7.89, 7.91 ns | at most 20 ns | schematic |
+| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 6.59, 13.74, 3.80, 8.88, 6.96 ns; at 0.7 V (make pattern-0v7) 11.20, 22.35, 6.24, 12.94, 9.22 ns, sf_cold over the reads before its stall | at most 40 ns | schematic |
+| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 2.74, 3.55, 2.20, 2.77, 2.79 ns | at most 5 ns | schematic |
+| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.31, 8.66, 6.73, 7.89, 7.91 ns | at most 20 ns | schematic |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
-| Sleep current, checkerboard stored | sleep | ff_hot | 0.691 uA | at most 1 uA | schematic |
+| Sleep current, checkerboard stored | sleep | ff_hot | 0.702 uA | at most 1 uA | schematic |
 | Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
-| Active power, alternating read and write | power | tt | 0.240 mW | at most 0.5 mW | schematic |
+| Active power, alternating read and write | power | tt | 0.254 mW | at most 0.5 mW | schematic |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
-| Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses (signoff sim) | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | schematic |
-| Latch enable after the slowest data column, 40 samples (signoff sim) | read_path | ss_cold, sf_cold | at least 0.39 ns fast, 1.16 ns low-power | at least 0 ns | schematic |
-| DOUT rises between wake and the first read (signoff sim) | wake | tt, ss_cold | 0 | 0 | schematic |
-| SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high (signoff sim) | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | schematic |
-| Highest unselected wordline at power-up, either rail order (signoff sim) | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
+| Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | schematic |
+| Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.39 ns fast, 1.16 ns low-power | at least 0 ns | schematic |
+| DOUT rises between wake and the first read | wake | every corner | 0 | 0 | schematic |
+| DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | schematic |
+| SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | schematic |
+| Highest unselected wordline at power-up, either rail order and mode | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
 
 ## Use
 
