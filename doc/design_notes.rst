@@ -582,6 +582,11 @@ read_access and once at the corner's own supply for the DOUT edge row, 48.5 CPU-
 without weakening either row, since the read at 1.08 V is the slower one. The powerup bench has no
 row in the budget of the architecture. Its 8 runs cost 11.2 CPU-minutes.
 
+The clean-clone CI of commit 9ea2855, with the edge row on the 1.08 V runs, gave every figure of
+the CI of commit f758a51 unchanged. access took 23.9 CPU-minutes in 5 runs, the whole 394.9
+CPU-minutes in 677 runs, and the CI 3,123 s, with pattern_lp at 210.1 CPU-minutes and 2,655 s for
+its longest run.
+
 The CI took 3,301 s of wall time, of which the sign-off took 3,292 s, within the 90 minutes that
 the project aims at. The five pattern_lp runs started first and the longest of them set the wall
 time, while the other 677 runs shared the remaining three cores. The CI of commit a2b72e8 took

@@ -50,7 +50,7 @@ corners (pin_timing bench, schematic, design notes section 10). The hold is reso
 ## Results
 
 The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from the clean-clone CI run of commit f758a51 unless the row says
+and cparasitic wire loads), from the clean-clone CI runs of commits f758a51 and 9ea2855 (equal figures) unless the row says
 otherwise. The 0.7 V pattern is a record made outside CI by `make pattern-0v7` (design notes,
 section 3.5). In CI its stretch row reads the real-number model, which is not built yet.
 No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
