@@ -6,7 +6,7 @@
 * One input, an inverter into a gate of the clock gate's kind
 * -----------------------------------------------------------------------------
 * The registers take their clock from the inverter and series-PMOS gate in
-* gl_power, 0.2 to 0.8 ns after CLK over the corners and both modes. The input
+* gl_power, 0.1 to 0.8 ns after CLK over the corners and both modes. The input
 * passes the same two stages, scaled down and loaded more heavily, so that its
 * delay stays above the clock's with the supply, process and temperature.
 .subckt gl_hold in out vddp vss
