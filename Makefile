@@ -11,12 +11,12 @@ CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CROSSING_CONFIG := tools/crossings.toml
 CROSSING_CORES  ?= 1
 
-GENERATED := cells/gl_array.sp cells/gl_macro.sp cells/gl_sequencer.sp \
+GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_macro.sp cells/gl_sequencer.sp \
              benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
              benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp \
              benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp
 
-.PHONY: all venv netlists sequencer check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones crossings pending clean
+.PHONY: all venv netlists sequencer layout layout-png check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones crossings pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -41,6 +41,21 @@ sequencer: venv
 	yosys -q -c rtl/synth.tcl
 	$(PYTHON) tools/netlist_spice.py build/rtl/gl_sequencer.json -o cells/gl_sequencer.sp
 
+# drawn core, into build/layout
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := gl_bitcell gl_replica gl_array gl_column gl_sense
+
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl > build/layout.log 2>&1 </dev/null
+	@if grep -n -i "error\|can't read\|invalid command" build/layout.log; then exit 1; fi
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { echo "no layout of $$cell" >&2; exit 1; }; done
+
+layout-png: layout
+	klayout -b -r tools/layout_png.py -rd gds=build/layout/gl_array.gds -rd png=doc/gl_array.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # generated files must equal what the sources give
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
@@ -49,8 +64,11 @@ check-generated: netlists
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	$(SIGNOFF) run $(CONFIG)
+signoff: venv layout
+	status=0; \
+	$(SIGNOFF) run signoff/gislatch_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -10,7 +10,7 @@ xn2   qf  vdda  vss  vss  sg13_lv_nmos  w=0.50u  l=0.13u   ; equal to the bitcel
 
 * rest of the cell, as it sits holding 0
 xp2   qf  vdda  vdda nw   sg13_lv_pmos  w=0.15u  l=0.13u   ; off
-xt2p  qf  vss   q    nw   sg13_lv_pmos  w=0.15u  l=0.13u   ; on, as the closed feedback gate
+xt2p  qf  vdda  q    nw   sg13_lv_pmos  w=0.15u  l=0.13u   ; off, as the closed gate's pmos with q and qf at 0
 xn1   qb  q     vss  vss  sg13_lv_nmos  w=0.80u  l=0.13u   ; inv1 loads q as in a data cell
 xp1   qb  q     vdda nw   sg13_lv_pmos  w=0.15u  l=0.13u   ; qb drives nothing here
 .ends gl_replica

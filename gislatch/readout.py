@@ -242,7 +242,7 @@ def sleep(waves):
     sequence = SEQUENCES["sleep"]
     devices = {name: f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]"
                for name, device in (("header_a", "xmha"), ("header_p", "xmhp"), ("clamp", "xmcl"))}
-    cells = [f"v(xm.xarray.xc{row}_{bit}.q)" for row in range(len(sequence.notes["stored"]))
+    cells = [f"v(xm.xarray.xc{row}_{bit}_q)" for row in range(len(sequence.notes["stored"]))
              for bit in range(BITS)]
     time = waves["time"]
     stop = time[-1]
@@ -369,7 +369,7 @@ def main(argv):
         "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.rbl)"]
         + [f"v(xm.bl{bit})" for bit in range(BITS)]
         + [f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]" for device in ("xmha", "xmhp", "xmcl")]
-        + [f"v(xm.xarray.xc{row}_{bit}.q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
+        + [f"v(xm.xarray.xc{row}_{bit}_q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
            for bit in range(BITS)],
         "wake": ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"],
     }.get(name, [])

@@ -65,7 +65,7 @@ SEQUENCE = SleepTiming()
 COLUMNS = (["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
            + ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)"]
            + [f"v(xm.wl{row})" for row in range(WORDS)]
-           + [f"v(xm.xarray.xc{SEQUENCE.address}_{bit}.q)" for bit in range(BITS)])
+           + [f"v(xm.xarray.xc{SEQUENCE.address}_{bit}_q)" for bit in range(BITS)])
 
 
 def sleep_edges(waves, vdd):
@@ -127,7 +127,7 @@ def figures(waves, sequence=SEQUENCE):
     # the written word in the array just before SLEEP falls
     cells = 0
     for bit in range(BITS):
-        if np.interp(fall, time, waves[f"v(xm.xarray.xc{sequence.address}_{bit}.q)"]) > \
+        if np.interp(fall, time, waves[f"v(xm.xarray.xc{sequence.address}_{bit}_q)"]) > \
                 result["vdda_at_wake_v"] / 2:
             cells |= 1 << bit
     result["cells_wrong_in_sleep"] = bin(cells ^ sequence.written).count("1")

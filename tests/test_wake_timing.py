@@ -67,7 +67,7 @@ def waves(sleep_delay=2.0, wake_high=False, flipped=0, early_row=None, vddp_asle
 
     written = SEQUENCE.written ^ flipped
     for bit in range(16):
-        cell = f"v(xm.xarray.xc5_{bit}.q)"
+        cell = f"v(xm.xarray.xc5_{bit}_q)"
         if (SEQUENCE.stored[5] >> bit) & 1:
             signals.add(cell, -1, 12, 0.95)
         if (written >> bit) & 1:
