@@ -46,7 +46,7 @@ xbmode  mode   mode_r vddp  0  sg13g2_buf_1
 vwl_s   wl_s   0  pwl(0 0  1.5n 0  1.6n {supply})
 rwl_s   wl_s   wl_r   50
 xbwl    wl     wl_r   vdda  0  sg13g2_buf_2
-xcwl    wl     0  cparasitic c=23f
+xcwl    wl     0  cparasitic c=16f
 
 * latch enable, as in the sequencer's gate netlist (le there)
 xle_int le_int  rep  phase  rd  vddp  0  sg13g2_and3_1
@@ -68,7 +68,7 @@ xsar    rbl  0  vddp  rnc  rep  vddp  0  gl_sense
 xcol0   bl0   pre_n  wd_en  dq  sn0   mode  vddp  0  gl_column
 xsa0    bl0   latch_en  vddp  q0   sn0   vddp  0  gl_sense
 xdo0    do0   q0   vddp  0  sg13g2_inv_1
-xcbl0   bl0   0  cparasitic c=9.7f
+xcbl0   bl0   0  cparasitic c=10.0f
 xc0_0   bl0   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt0_1   bl0   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt0_2   bl0   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -89,7 +89,7 @@ xt0_15  bl0   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol1   bl1   pre_n  wd_en  dq  sn1   mode  vddp  0  gl_column
 xsa1    bl1   latch_en  vddp  q1   sn1   vddp  0  gl_sense
 xdo1    do1   q1   vddp  0  sg13g2_inv_1
-xcbl1   bl1   0  cparasitic c=9.7f
+xcbl1   bl1   0  cparasitic c=10.0f
 xc1_0   bl1   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt1_1   bl1   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt1_2   bl1   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -110,7 +110,7 @@ xt1_15  bl1   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol2   bl2   pre_n  wd_en  dq  sn2   mode  vddp  0  gl_column
 xsa2    bl2   latch_en  vddp  q2   sn2   vddp  0  gl_sense
 xdo2    do2   q2   vddp  0  sg13g2_inv_1
-xcbl2   bl2   0  cparasitic c=9.7f
+xcbl2   bl2   0  cparasitic c=10.0f
 xc2_0   bl2   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt2_1   bl2   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt2_2   bl2   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -131,7 +131,7 @@ xt2_15  bl2   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol3   bl3   pre_n  wd_en  dq  sn3   mode  vddp  0  gl_column
 xsa3    bl3   latch_en  vddp  q3   sn3   vddp  0  gl_sense
 xdo3    do3   q3   vddp  0  sg13g2_inv_1
-xcbl3   bl3   0  cparasitic c=9.7f
+xcbl3   bl3   0  cparasitic c=10.0f
 xc3_0   bl3   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt3_1   bl3   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt3_2   bl3   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -152,7 +152,7 @@ xt3_15  bl3   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol4   bl4   pre_n  wd_en  dq  sn4   mode  vddp  0  gl_column
 xsa4    bl4   latch_en  vddp  q4   sn4   vddp  0  gl_sense
 xdo4    do4   q4   vddp  0  sg13g2_inv_1
-xcbl4   bl4   0  cparasitic c=9.7f
+xcbl4   bl4   0  cparasitic c=10.0f
 xc4_0   bl4   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt4_1   bl4   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt4_2   bl4   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -173,7 +173,7 @@ xt4_15  bl4   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol5   bl5   pre_n  wd_en  dq  sn5   mode  vddp  0  gl_column
 xsa5    bl5   latch_en  vddp  q5   sn5   vddp  0  gl_sense
 xdo5    do5   q5   vddp  0  sg13g2_inv_1
-xcbl5   bl5   0  cparasitic c=9.7f
+xcbl5   bl5   0  cparasitic c=10.0f
 xc5_0   bl5   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt5_1   bl5   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt5_2   bl5   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -194,7 +194,7 @@ xt5_15  bl5   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol6   bl6   pre_n  wd_en  dq  sn6   mode  vddp  0  gl_column
 xsa6    bl6   latch_en  vddp  q6   sn6   vddp  0  gl_sense
 xdo6    do6   q6   vddp  0  sg13g2_inv_1
-xcbl6   bl6   0  cparasitic c=9.7f
+xcbl6   bl6   0  cparasitic c=10.0f
 xc6_0   bl6   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt6_1   bl6   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt6_2   bl6   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -215,7 +215,7 @@ xt6_15  bl6   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol7   bl7   pre_n  wd_en  dq  sn7   mode  vddp  0  gl_column
 xsa7    bl7   latch_en  vddp  q7   sn7   vddp  0  gl_sense
 xdo7    do7   q7   vddp  0  sg13g2_inv_1
-xcbl7   bl7   0  cparasitic c=9.7f
+xcbl7   bl7   0  cparasitic c=10.0f
 xc7_0   bl7   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt7_1   bl7   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt7_2   bl7   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -236,7 +236,7 @@ xt7_15  bl7   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol8   bl8   pre_n  wd_en  dq  sn8   mode  vddp  0  gl_column
 xsa8    bl8   latch_en  vddp  q8   sn8   vddp  0  gl_sense
 xdo8    do8   q8   vddp  0  sg13g2_inv_1
-xcbl8   bl8   0  cparasitic c=9.7f
+xcbl8   bl8   0  cparasitic c=10.0f
 xc8_0   bl8   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt8_1   bl8   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt8_2   bl8   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -257,7 +257,7 @@ xt8_15  bl8   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol9   bl9   pre_n  wd_en  dq  sn9   mode  vddp  0  gl_column
 xsa9    bl9   latch_en  vddp  q9   sn9   vddp  0  gl_sense
 xdo9    do9   q9   vddp  0  sg13g2_inv_1
-xcbl9   bl9   0  cparasitic c=9.7f
+xcbl9   bl9   0  cparasitic c=10.0f
 xc9_0   bl9   wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt9_1   bl9   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt9_2   bl9   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -278,7 +278,7 @@ xt9_15  bl9   0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol10  bl10  pre_n  wd_en  dq  sn10  mode  vddp  0  gl_column
 xsa10   bl10  latch_en  vddp  q10  sn10  vddp  0  gl_sense
 xdo10   do10  q10  vddp  0  sg13g2_inv_1
-xcbl10  bl10  0  cparasitic c=9.7f
+xcbl10  bl10  0  cparasitic c=10.0f
 xc10_0  bl10  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt10_1  bl10  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt10_2  bl10  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -299,7 +299,7 @@ xt10_15 bl10  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol11  bl11  pre_n  wd_en  dq  sn11  mode  vddp  0  gl_column
 xsa11   bl11  latch_en  vddp  q11  sn11  vddp  0  gl_sense
 xdo11   do11  q11  vddp  0  sg13g2_inv_1
-xcbl11  bl11  0  cparasitic c=9.7f
+xcbl11  bl11  0  cparasitic c=10.0f
 xc11_0  bl11  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt11_1  bl11  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt11_2  bl11  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -320,7 +320,7 @@ xt11_15 bl11  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol12  bl12  pre_n  wd_en  dq  sn12  mode  vddp  0  gl_column
 xsa12   bl12  latch_en  vddp  q12  sn12  vddp  0  gl_sense
 xdo12   do12  q12  vddp  0  sg13g2_inv_1
-xcbl12  bl12  0  cparasitic c=9.7f
+xcbl12  bl12  0  cparasitic c=10.0f
 xc12_0  bl12  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt12_1  bl12  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt12_2  bl12  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -341,7 +341,7 @@ xt12_15 bl12  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol13  bl13  pre_n  wd_en  dq  sn13  mode  vddp  0  gl_column
 xsa13   bl13  latch_en  vddp  q13  sn13  vddp  0  gl_sense
 xdo13   do13  q13  vddp  0  sg13g2_inv_1
-xcbl13  bl13  0  cparasitic c=9.7f
+xcbl13  bl13  0  cparasitic c=10.0f
 xc13_0  bl13  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt13_1  bl13  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt13_2  bl13  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -362,7 +362,7 @@ xt13_15 bl13  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol14  bl14  pre_n  wd_en  dq  sn14  mode  vddp  0  gl_column
 xsa14   bl14  latch_en  vddp  q14  sn14  vddp  0  gl_sense
 xdo14   do14  q14  vddp  0  sg13g2_inv_1
-xcbl14  bl14  0  cparasitic c=9.7f
+xcbl14  bl14  0  cparasitic c=10.0f
 xc14_0  bl14  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt14_1  bl14  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt14_2  bl14  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
@@ -383,7 +383,7 @@ xt14_15 bl14  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xcol15  bl15  pre_n  wd_en  dq  sn15  mode  vddp  0  gl_column
 xsa15   bl15  latch_en  vddp  q15  sn15  vddp  0  gl_sense
 xdo15   do15  q15  vddp  0  sg13g2_inv_1
-xcbl15  bl15  0  cparasitic c=9.7f
+xcbl15  bl15  0  cparasitic c=10.0f
 xc15_0  bl15  wl  vdda  0  vdda  vnw  0  gl_bitcell
 xt15_1  bl15  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u
 xt15_2  bl15  0  vdda  0  sg13_lv_nmos  w=0.15u  l=0.35u

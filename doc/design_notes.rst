@@ -92,6 +92,29 @@ every later cycle change at a falling clock edge, inside the step grid after it,
 first cycle had no edge before them. The grid now also follows the falling edge before the first
 cycle, and the same deck ran past 60 ns at ss_cold in 1,702 iterations.
 
+LVS of the first drawn array failed because gl_array.sp still held the schematic's estimated wire
+loads (cparasitic on every bitline and row line), which no layout can match. gl_array.sp now holds
+devices only, and the read-path bench takes its replica column from gl_replica_column.sp, which
+keeps the estimated wire load at the extracted value (section 7).
+
+The first access run on the extracted array preloaded no cell. The macro decks set the cells by
+.ic on the schematic's hierarchical names (xm.xarray.xc0_0.q), the extraction is flat and names
+the node xm.xarray.xc0_0_q, and ngspice only warns ('IC on non-existent node ... ignored') and
+goes on. The decks and the post scripts now use the flat names, and a missing node would leave the
+latches to the operating point, which the wake and sleep benches read as lost bits.
+
+In the first floorplan the replica column sat at the right edge of the array, with no row lines
+over it and no neighbour on its right. Its bitline then carried 8.49 fF of wire against 9.65 fF on
+a data bitline, so the replica tripped relatively earlier, and at ss_cold the nominal time from
+the data bitline's trip to the replica's fell from 205 to 130 ps (access, ss_cold, array
+extracted). The replica column now sits between data columns 7 and 8, with w and wb passing over
+it (section 11.1). In the same floorplan wl ran 0.26 um from w on Metal3 and coupled 0.9 fF a cell
+to it (15 fF a row). wl now runs 0.75 um below w.
+
+Magic's getcell places a cell by the corner of its bounding box, which the PMOS generator's n-well
+extends 0.095 um past the tile, so every tile of the first array sat 0.095 um to the right and its
+rails left notches at the straps. Tiles are now placed by their origin.
+
 3. Simulation cost
 ==================
 
@@ -849,17 +872,16 @@ The output latches open when the replica column's sense inverter trips (rep), th
 the le driver of the sequencer, and this must come after the slowest data column of the word has
 tripped its own sense inverter. The read_path bench reads an all-zero word from row 0. Each of its
 16 data columns has its gl_column with the write driver idle, its gl_sense with an inverter as the
-DOUT load, 8 fF of bitline wire, the accessed gl_bitcell holding 0 and the 15 idle cells of the
-column. An idle cell touches the bitline only through T1, so each is modelled by its own T1 with
+DOUT load, 10.3 fF of bitline wire, the accessed gl_bitcell holding 0 and the 15 idle cells of
+the column. An idle cell touches the bitline only through T1, so each is modelled by its own T1 with
 the gate at 0 and the source on VDDA. This keeps the junction, overlap and leakage load of a stored
 1, the idle data that slows a falling bitline most, and saves 90 devices a column.
 
-The replica column is gl_replica_column, written by tools/array_spice.py into gl_array.sp and
-instantiated by gl_array, so the bench and the macro share the replica cells and the replica
-bitline load. Its gl_column and gl_sense are wired as in gl_macro. The latch enable is made from
+The replica column is gl_replica_column, written by tools/array_spice.py beside gl_array.sp with
+gl_array's replica cells and gate capacitor and 10.7 fF of wire. Its gl_column and gl_sense are wired as in gl_macro. The latch enable is made from
 rep by the cells of the sequencer's gate netlist (sg13g2_and3_1 and sg13g2_buf_4, with the latch
 delay cell as load) and drives the 16 le pins. pre_n comes through sg13g2_buf_8 and the wordline
-through sg13g2_buf_2 on VDDA with 10 fF of wire. The parameter lp selects the mode: 0 is fast mode
+through sg13g2_buf_2 on VDDA with 16 fF of wire. The parameter lp selects the mode: 0 is fast mode
 at vdd, and 1 is low-power mode at vlp with MODE low and the keepers on. Every cell and sense
 device is its own instance and draws its own mismatch.
 
@@ -919,10 +941,15 @@ A fast-mode run takes 1,333 to 1,460 iterations (6 ns, TMAX 20 ps) and a low-pow
 1,420 (15 ns, TMAX 50 ps). The 160 runs of the row took 26.6 CPU-minutes in all, 14.4 s at most
 for one run, within the 50 CPU-minutes and 0.3 CPU-minutes a run of the run budget.
 
-The figures come from the schematic only. The bench builds its columns from the cells and
-gl_replica_column, not from gl_array, so a layout key on gl_array will not bring the extracted
-array (with its bitline coupling) into this bench, and the row must then be rerun on a bench built
-from the extracted array.
+The table above comes from the schematic, with 8 fF of bitline wire and 10 fF of wordline wire.
+Since the core was drawn, gl_column and gl_sense are simulated from their extraction, and the wire
+loads are those that extraction of the drawn array gives (10.3 fF on an inner data bitline, 10.7
+fF on the replica bitline and 15.7 fF on a read wordline, section 11.3), lumped to ground. The
+bench is still a slice, with each idle cell reduced to its T1, because the flat extracted array
+(1,905 devices and 10,334 capacitors) would put the 160 runs over the budget's 50 CPU-minutes.
+Lumping the coupling between bitlines to ground slows a data bitline of an all-zero word, whose
+neighbours fall with it, so the slice errs toward a smaller margin. Section 11.5 gives its figures
+on the drawn core.
 
 8. Crossings
 ============
@@ -1845,3 +1872,62 @@ was also run once at fs_hot outside CI. The table gives the runs (`signoff sim`,
 
 The four runs of the rows take 24.5 CPU-minutes, within the 25 of the run budget. A cell that
 flipped after the write's CLK fall would show as a bit error in the reads.
+
+11. Drawn core
+==============
+
+11.1 Floorplan
+--------------
+
+The core is drawn by layout/draw_core.tcl in Magic, from the kit's MOS generator (gate contacts
+at the top, no generator vias) with every wire drawn by hand. `make layout` writes
+build/layout/{cell}.gds for the five cells below, and signoff/gislatch_core.toml runs the kit's
+KLayout DRC deck, LVS (Magic and netgen) and capacitance extraction on each. The table gives the
+cells as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Devices
+   * - gl_bitcell
+     - 5.00 x 4.10 um (21.0 um2)
+     - 7
+   * - gl_replica
+     - 5.00 x 4.10 um
+     - 7
+   * - gl_array
+     - 5,814 um2 with the rail straps and the replica load
+     - 1,905
+   * - gl_column
+     - 5.00 x 6.60 um
+     - 11
+   * - gl_sense
+     - 5.00 x 7.60 um
+     - 13
+
+In the bitcell, INV1, INV2, the feedback gate and T1 stand left to right, with the NMOS devices
+in the lower row and the PMOS devices in an n-well strip above them. The bitline runs on Metal2 at
+the right edge, and wl, w and wb run on Metal3. vss runs on Metal1 along the bottom edge over a
+substrate tap, and VDDA and the n-well supply (VDD) run along the top, the latter over an n-well
+tap. q crosses INV2 and the feedback gate on Metal2 to reach INV1's gate. Rows are not mirrored,
+so every cell has the same neighbours, and wl runs 0.75 um from w to keep their coupling small.
+
+The replica tile is the bitcell's drawing with the gates of INV2 and of the feedback gate tied to
+VDDA through the PMOS gate contacts and the top rail. Its feedback PMOS gate therefore moved from
+vss to VDDA in cells/gl_replica.sp. With q and qf at 0 V that PMOS is off either way, and the
+change keeps every wire inside the tile. The replica column stands between data columns 7 and 8,
+in the same orientation, under the same row lines and with data columns on both sides, so its
+bitline and T1 devices see what a data column's see. Its extra load is an sg13_lv_nmos gate
+capacitor (1.0/0.5 um, about 7 fF with the bitline above 0.5 V) under row 0, in place of the
+schematic's 7 fF of wire load. Three Metal2 straps on the left join the rails of every row.
+
+gl_column and gl_sense are drawn at the array's 5.00 um pitch with the bitline on Metal2 at the
+bitcell's x, so the replica column's periphery is drawn exactly as a data column's. They are not
+yet abutted to the array or to each other. The macro joins them in its netlist, so the short wire
+between the array's bottom edge and the periphery is not extracted.
+
+11.2 Sign-off of the drawn core
+-------------------------------
+

@@ -185,8 +185,9 @@ a clean clone. The table lists each finding with the fix and the run that covers
    * - L8
      - The delay chain takes 1.22 ns of the 3.85 ns access at ss_cold.
      - low
-     - None yet. The delay is trimmed once the drawn core gives real loads.
-     - access prints each step. Planned again on the extracted array.
+     - None. On the drawn core the chain is unchanged, and the output latch grew instead (D3 in
+       section 7), with the access still 1 ns inside its limit at ss_cold.
+     - access prints each step, on the extracted core since the core was drawn.
    * - L9
      - The cross-coupled well switch left VNW 0.25 V below VWWL in low-power mode at ss_cold, and
        0.3 V below VWWL in fast mode at tt with VDD 1.08 V and VWWL 1.2 V.
@@ -245,8 +246,11 @@ kit's mismatch coefficients. The table gives the findings.
      - With only the leaf cells drawn, the schematic's wire loads would be counted twice and the
        figure still called extracted.
      - high
-     - gl_array is to be drawn as one cell and listed with its layout key.
-     - Not run yet. Planned with the drawn core.
+     - gl_array is drawn as one cell with its own ports and listed with its layout key, as are
+       gl_column and gl_sense. gl_array.sp holds devices only, and the macro decks no longer
+       include it, so a deck without the extracted array stops at the missing subcircuit.
+     - gislatch_core (DRC, LVS and extraction of the assembled array and its tile), and every
+       whole-macro row on the flat extracted array in CI (design notes, section 11).
    * - C4
      - The input hold at the CLK pin is negative as built.
      - high
@@ -366,3 +370,59 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - medium
      - None. The sleep current row is at ff_hot, where VDDP collapses to 0.03 V.
      - sleep_timing by hand at ss_cold (design notes, section 9.2), listed in signoff/pending.
+
+7. Findings of the drawn core
+=============================
+
+Drawing the core and putting its extraction back into the macro found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The macro decks preload the cells by .ic on hierarchical names, which the flat extraction
+       does not have, and ngspice ignores such an .ic with a warning. The wake bench would then
+       start from an array that holds nothing it was told to hold.
+     - high
+     - The decks and post scripts use the extraction's flat names (xm.xarray.xc0_0_q), and the
+       decks no longer include gl_array.sp, so nothing falls back to the schematic's names.
+     - wake and sleep on the extracted core in CI (wake_retention, 0 lost bits).
+   * - D2
+     - At the array's edge the replica bitline had no neighbour on one side and no w or wb lines
+       over it, 8.49 fF of wire against 9.65 fF on a data bitline, so it tripped relatively
+       earlier and the nominal bitline-to-replica time at ss_cold fell from 205 to 130 ps.
+     - medium
+     - The replica column stands between data columns 7 and 8 with every row line over it.
+     - read_path_margin (read_path bench, 40 samples, ss_cold and sf_cold, both modes), with the
+       extracted bitline loads, in CI.
+   * - D3
+     - The drawn gl_sense carries 3 to 4 fF of wire on le, le_n, store and q, against none in the
+       schematic, so le to q grew from 0.20 to 0.47 ns at ss_cold and the access from 3.55 to
+       3.99 ns (array, column and sense extracted, first floorplan).
+     - low
+     - None. read_access holds with 1 ns to spare. A tighter sense layout or a wider latch input
+       gate is the remedy if the access must shrink.
+     - access on the extracted core at every corner in CI.
+   * - D4
+     - The read-path bench is a slice of one column's cells with lumped wire loads, and the flat
+       extracted array costs five times as much a run (78 s against 15 s), over the run budget.
+       On nominal runs at ss_cold and sf_cold the slice's margin exceeds the full array's by 0.013
+       to 0.060 ns.
+     - low
+     - The slice's wire loads are the extracted ones less the coupling between bitlines that
+       fall together. The remaining offset is stated beside the row's figures.
+     - Four nominal runs of the bench built on the full extracted array (design notes, section
+       11.5), against the slice at the same corners.
+   * - D5
+     - gl_column and gl_sense are drawn at the array's pitch but not abutted to the array or to
+       each other, so the wire between them is not extracted.
+     - low
+     - None yet. It is listed in signoff/pending.
+     - Not run.
+

@@ -82,7 +82,7 @@ load gl_bitcell
 draw_gl_bitcell 0
 namespace upvar bitcell width wc height hc xa xa xb xb xc xc xd xd
 port_label bl   metal2 [expr {$xd + 0.60}] [expr {$hc - 0.20}] [expr {$xd + 0.80}] $hc
-port_label wl   metal3 0 0.895 0.30 1.105
+port_label wl   metal3 0 0.40 0.30 0.61
 port_label w    metal3 0 1.365 0.30 1.575
 port_label wb   metal3 0 2.44 0.30 2.65
 port_label vdda metal1 0 2.83 0.30 3.11
@@ -96,7 +96,7 @@ finish gl_bitcell
 load gl_replica
 draw_gl_bitcell 1
 port_label bl   metal2 [expr {$xd + 0.60}] [expr {$hc - 0.20}] [expr {$xd + 0.80}] $hc
-port_label wl   metal3 0 0.895 0.30 1.105
+port_label wl   metal3 0 0.40 0.30 0.61
 port_label vdda metal1 0 2.83 0.30 3.11
 port_label nw   metal1 0 3.29 0.30 3.59
 port_label vss  metal1 0 0.00 0.30 0.30

@@ -2,33 +2,36 @@
 # gl_array.tcl    16 x 16 bitcells, replica column and its load
 # -----------------------------------------------------------------------------
 #
-# The replica column is the seventeenth column, drawn from the same tile
-# outline in the same orientation, so its bitline has the data bitline's
-# length, wire width, neighbour spacing and cell junctions. Its extra load is
-# a gate capacitor under row 0, outside the cell pitch. The straps on the
-# left join the rails of every row.
+# The replica column sits between data columns 7 and 8, drawn from the same
+# tile outline in the same orientation, so its bitline has a data bitline's
+# length, width, neighbours on both sides, row-line crossings and cell
+# junctions, and its read current meets the same wordline delay as the middle
+# of the word. Its extra load is a gate capacitor under row 0, outside the
+# cell pitch. The straps on the left join the rails of every row.
 
 proc draw_gl_array {} {
     namespace upvar bitcell width wc height hc xd xd
     set rows    16
     set columns 16
 
-    # tiles
+    # tiles, the replica column in the middle
+    set middle [expr {$columns / 2}]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            place gl_bitcell xc${row}_${column} [expr {$column * $wc}] [expr {$row * $hc}]
+            set slot [expr {$column < $middle ? $column : $column + 1}]
+            place gl_bitcell xc${row}_${column} [expr {$slot * $wc}] [expr {$row * $hc}]
         }
-        place gl_replica xr${row} [expr {$columns * $wc}] [expr {$row * $hc}]
+        place gl_replica xr${row} [expr {$middle * $wc}] [expr {$row * $hc}]
     }
 
     # replica load, gate on the replica bitline, source and drain to vss
-    set xl [expr {$columns * $wc + 3.90}]
+    set xl [expr {$middle * $wc + 3.90}]
     device nmos xcload 1.00 0.50 $xl -0.995 bottom
     rect metal1 [expr {$xl - 0.57}] -0.47 [expr {$xl - 0.31}] 0.15
     rect metal1 [expr {$xl + 0.31}] -0.47 [expr {$xl + 0.57}] 0.15
     rect metal1 [expr {$xl - 0.23}] -1.725 [expr {$xl + 0.23}] -1.515
     rect via1   [expr {$xl - 0.10}] -1.72 [expr {$xl + 0.10}] -1.52
-    set xbl [expr {$columns * $wc + $xd}]
+    set xbl [expr {$middle * $wc + $xd}]
     rect metal2 [expr {$xl - 0.145}] -1.725 [expr {$xbl + 0.80}] -1.515
     rect metal2 [expr {$xbl + 0.60}] -1.725 [expr {$xbl + 0.80}] 0
 
@@ -50,13 +53,14 @@ proc draw_gl_array {} {
 
     # ports
     for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $wc + $xd}]
+        set slot [expr {$column < $middle ? $column : $column + 1}]
+        set x [expr {$slot * $wc + $xd}]
         port_label bl$column metal2 [expr {$x + 0.60}] [expr {$top - 0.20}] [expr {$x + 0.80}] $top
     }
     port_label rbl metal2 [expr {$xbl + 0.60}] [expr {$top - 0.20}] [expr {$xbl + 0.80}] $top
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $hc}]
-        port_label wl$row metal3 0 [expr {$y + 0.895}] 0.30 [expr {$y + 1.105}]
+        port_label wl$row metal3 0 [expr {$y + 0.40}] 0.30 [expr {$y + 0.61}]
         port_label w$row  metal3 0 [expr {$y + 1.365}] 0.30 [expr {$y + 1.575}]
         port_label wb$row metal3 0 [expr {$y + 2.44}]  0.30 [expr {$y + 2.65}]
     }

@@ -5,8 +5,11 @@
 # Columns from the left: INV1 (A), INV2 (B), feedback gate (C), T1 (D). The
 # bitline runs on Metal2 at the right edge, the row lines on Metal3, and the
 # rails on Metal1 (vss at the bottom, vdda and the n-well supply at the top).
-# Rows are not mirrored, so every cell sees the same neighbours, and the
-# replica tile is the same drawing with its gates tied to vdda.
+# Rows are not mirrored, so every cell sees the same neighbours. The replica
+# tile is the same drawing with the gates of INV2 and the feedback gate tied
+# to vdda, so its T1, q node, bitline and row lines match a data cell's.
+# wl runs 0.75 um below w, because at minimum spacing the two lines coupled
+# 0.9 fF a cell.
 
 namespace eval bitcell {
     variable width  5.00
@@ -81,9 +84,9 @@ proc draw_gl_bitcell {{replica 0}} {
     # t1 gate to wl
     rect metal1 [expr {$xd - 0.155}] 1.40 [expr {$xd + 0.155}] 1.70
     rect via1   [expr {$xd - 0.10}] 1.45 [expr {$xd + 0.10}] 1.65
-    rect metal2 [expr {$xd - 0.145}] 0.895 [expr {$xd + 0.145}] 1.655
-    rect via2   [expr {$xd - 0.10}] 0.90 [expr {$xd + 0.10}] 1.10
-    rect metal3 0 0.895 $wc 1.105
+    rect metal2 [expr {$xd - 0.145}] 0.40 [expr {$xd + 0.145}] 1.655
+    rect via2   [expr {$xd - 0.10}] 0.405 [expr {$xd + 0.10}] 0.605
+    rect metal3 0 0.40 $wc 0.61
 
     # t1 drain to the bitline
     rect metal1 [expr {$xd + 0.50}] 1.07 [expr {$xd + 0.845}] 1.28
@@ -106,11 +109,13 @@ proc draw_gl_bitcell {{replica 0}} {
         rect via1   [expr {$xc - 0.10}] 1.37 [expr {$xc + 0.10}] 1.57
         rect metal2 [expr {$xc - 0.38}] 1.365 [expr {$xc + 0.38}] 1.575
         rect via2   [expr {$xc - 0.10}] 1.37 [expr {$xc + 0.10}] 1.57
-        rect metal3 0 1.365 $wc 1.575
         rect metal1 [expr {$xc - 0.22}] 2.44 [expr {$xc + 0.22}] 2.65
         rect via1   [expr {$xc - 0.10}] 2.445 [expr {$xc + 0.10}] 2.645
         rect metal2 [expr {$xc - 0.38}] 2.44 [expr {$xc + 0.38}] 2.65
         rect via2   [expr {$xc - 0.10}] 2.445 [expr {$xc + 0.10}] 2.645
-        rect metal3 0 2.44 $wc 2.65
     }
+
+    # w and wb of the row, which pass over the replica tile untouched
+    rect metal3 0 1.365 $wc 1.575
+    rect metal3 0 2.44 $wc 2.65
 }

@@ -11,7 +11,7 @@ COLUMNS = 16
 # replica column
 REPLICA_CELLS = 1
 REPLICA_LOAD = "w=1.0u l=0.5u"
-BITLINE_WIRE = "8.5f"
+BITLINE_WIRE = "10.1f"
 
 RULE = "* " + "-" * 77
 

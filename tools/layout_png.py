@@ -5,8 +5,8 @@
 # Run with klayout -b -r tools/layout_png.py -rd gds=... -rd png=... -rd lyp=...
 import pya
 
-WIDTH = 900
-HEIGHT = 720
+WIDTH = 800
+HEIGHT = 640
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
