@@ -1931,3 +1931,123 @@ between the array's bottom edge and the periphery is not extracted.
 11.2 Sign-off of the drawn core
 -------------------------------
 
+`signoff run signoff/gislatch_core.toml` passes DRC with no error and LVS for all five cells, the
+assembled array included, and catches the layout fault (section 11.6). The locked row
+core_read_snm is judged with 40 mismatch samples at tt, where the drawn bitcell gives 102.4 mV.
+By hand at fs_hot, the corner that binds the schematic's read_snm, the drawn bitcell gives
+80.66 mV against 93.57 mV for the schematic (`signoff sim ... snm --corner fs_hot --at vdd=0.76`
+on both configurations, 40 samples each). The means agree within 2 mV (116.4 and 118.4 mV), and
+the spread differs (11.9 against 8.3 mV a sigma). The extraction renumbers the devices, so each
+sample draws its mismatch differently, and with 40 samples the two spreads are not shown to
+differ. The cause was not separated further.
+
+11.3 Extracted loads
+--------------------
+
+The table sets the wire capacitance of each line, as extracted from the drawn array, beside the
+estimate that the schematic carried. A figure is the sum of every extracted capacitor on the net,
+to any other net. Gate and junction capacitance come from the device models in both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate
+     - First floorplan
+     - As drawn
+   * - Data bitline, inner column
+     - 8 fF
+     - 9.65 fF
+     - 10.26 fF
+   * - Data bitline, edge column
+     - 8 fF
+     - 9.52 fF
+     - 9.14 fF
+   * - Replica bitline
+     - 8 fF and 7 fF of load
+     - 8.49 fF and the gate capacitor
+     - 10.75 fF and the gate capacitor
+   * - wl
+     - 10 fF
+     - 23.5 fF
+     - 15.7 fF
+   * - w
+     - 10 fF
+     - 27.3 fF
+     - 18.8 fF
+   * - wb
+     - 10 fF
+     - 14.2 fF
+     - 14.9 fF
+
+Of a bitline's wire, 0.3 fF couples to each neighbouring bitline. In gl_column the drain of the
+2 um write-driver PMOS gives the bitline more junction than the schematic's estimate, so the
+column loads the bitline with 8.67 fF against 7.11 fF at 1.2 V (a small-signal AC deck at tt,
+outside signoff).
+
+11.4 Read access, step by step
+------------------------------
+
+The table gives each step of the access bench at ss_cold, the corner that binds read_access, as
+the core was drawn (`signoff sim signoff/gislatch.toml access --corner ss_cold`). Each time is
+taken from the CLK edge to the crossing of half the supply, in the read of 0 from word 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Schematic (CI of f758a51)
+     - Array extracted, first floorplan
+     - Array, column and sense extracted, first floorplan
+     - As drawn
+   * - gclk
+     - 0.229 ns
+     - 0.228 ns
+     - 0.229 ns
+     - 0.229 ns
+   * - Read wordline enable
+     - 1.298 ns
+     - 1.302 ns
+     - 1.300 ns
+     - 1.300 ns
+   * - Wordline
+     - 1.754 ns
+     - 1.783 ns
+     - 1.780 ns
+     - 1.768 ns
+   * - Bitline of bit 0
+     - 2.315 ns
+     - 2.391 ns
+     - 2.444 ns
+     - 2.443 ns
+   * - Replica bitline
+     - 2.520 ns
+     - 2.520 ns
+     - 2.572 ns
+     - 2.600 ns
+   * - Replica sense (rep)
+     - 2.739 ns
+     - 2.727 ns
+     - 2.819 ns
+     - 2.856 ns
+   * - Latch enable
+     - 3.121 ns
+     - 3.109 ns
+     - 3.263 ns
+     - 3.306 ns
+   * - Latch output of bit 0
+     - 3.317 ns
+     - 3.305 ns
+     - 3.738 ns
+     - 3.787 ns
+   * - DOUT0
+     - 3.545 ns
+     - 3.533 ns
+     - 3.989 ns
+     - 4.026 ns
+
+The extracted array slows the bitline by 76 ps and, at the array's edge, left the replica
+where it was, which is why the replica column was moved (section 2). The drawn sense adds most of
+the rest: le, le_n, store and q each carry 3 to 4 fF of wire, so le to q grows from 0.20 to
+0.48 ns. read_access keeps about 1 ns to its 5 ns limit. An access run on the drawn core took
+6.2 to 6.5 CPU-minutes against 5.3 on the schematic (8,340 to 8,473 iterations).

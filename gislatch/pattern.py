@@ -170,7 +170,9 @@ def hold_cycles():
 
 
 def hold_fast():
-    return Sequence("hold_fast", 10.0, hold_cycles(), first_edge_ns=10.0, tmax_ns=0.1,
+    # TMAX 0.05 ns: on the extracted core at ff_hot a 0.1 ns step stalled in the precharge-off
+    # edge of a read (design notes, section 11.5)
+    return Sequence("hold_fast", 10.0, hold_cycles(), first_edge_ns=10.0, tmax_ns=0.05,
                     method="trap", change_after_ns=HOLD_NS)
 
 
