@@ -115,6 +115,15 @@ Magic's getcell places a cell by the corner of its bounding box, which the PMOS 
 extends 0.095 um past the tile, so every tile of the first array sat 0.095 um to the right and its
 rails left notches at the straps. Tiles are now placed by their origin.
 
+On the drawn core, hold_fast stopped with 'timestep too small' at ff_hot, 80.9 ns into the run,
+0.8 ns after a read's clock edge, as precharge turned off, in the CI of commit 859af7c. The same
+deck had passed on the first floorplan. The run repeated the stall by hand, and it ran to its end
+with trap at reltol 5e-4, with gear at reltol 1e-3 or with TMAX 0.05 ns, all three with 0 bit
+errors and a read access between 1.855 and 1.896 ns. With TMAX 0.1 ns, 382 to 397 points were
+rejected in the runs that finished, against 64 with TMAX 0.05 ns, so the 0.1 ns step crossed the
+edge too coarsely for the ff_hot edge rates, which section 3.1 gives as the way into the PSP
+models' failed iterates. hold_fast now steps at most 0.05 ns, which cost 379 s against 347 s.
+
 3. Simulation cost
 ==================
 
@@ -581,7 +590,7 @@ HOME, eight workers on 8 cores and nothing else on the machine) beside its row o
    * - Extracted core, added load on every macro run
      -
      - 70
-     - not built
+     - 41.5 in the CI of commit 859af7c
      -
    * - Planted faults
      -
@@ -617,6 +626,11 @@ time, while the other 677 runs shared the remaining three cores. The CI of commi
 the stretch row stretch_pattern_0v7 stood in signoff/pending under its signoff key. signoff prints
 a stretch row whose bench is missing as not measured and fails nothing under it, so the pending
 row has a project key.
+
+Since the core was drawn, every whole-macro run simulates its extraction. In the clean-clone CI of
+commit 859af7c this took the whole to 436.4 CPU-minutes and 3,449 s, with pattern_lp at 240.9
+CPU-minutes and its longest run at 3,018 s (section 11.7). pattern_lp is over its own row of 220
+by 20.9 CPU-minutes, which the row for the extracted core's added load carries.
 
 3.5 The 0.7 V pattern
 ---------------------
@@ -2051,3 +2065,115 @@ where it was, which is why the replica column was moved (section 2). The drawn s
 the rest: le, le_n, store and q each carry 3 to 4 fF of wire, so le to q grows from 0.20 to
 0.48 ns. read_access keeps about 1 ns to its 5 ns limit. An access run on the drawn core took
 6.2 to 6.5 CPU-minutes against 5.3 on the schematic (8,340 to 8,473 iterations).
+
+11.5 The macro on the drawn core
+--------------------------------
+
+In signoff/gislatch.toml gl_array, gl_column and gl_sense carry their layout keys, so every
+whole-macro bench simulates the flat extracted array, with its bitline coupling, and the extracted
+column and sense cells. gl_rows, gl_power, gl_input and gl_sequencer stay schematic. The macro
+decks no longer include gl_array.sp, so a run without the extraction fails ('layout of gl_array:
+there is no file build/layout/gl_array.gds', row not measured) and never falls back to the
+schematic. The table sets the figures of the clean-clone CI on the drawn core (commit e2f6a0a)
+beside those of the CI on the schematic (commit 9ea2855). Every row is met in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners
+     - Schematic
+     - Drawn core
+   * - read_access
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 2.74, 3.55, 2.20, 2.77, 2.79 ns
+     - 3.13, 4.03, 2.53, 3.15, 3.18 ns
+   * - wake_time
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 7.31, 8.66, 6.73, 7.89, 7.91 ns
+     - 7.57, 9.00, 6.92, 8.20, 8.25 ns
+   * - stretch_lp_access
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 6.59, 13.74, 3.80, 8.88, 6.96 ns
+     - 7.55, 15.60, 4.35, 10.06, 7.96 ns
+   * - active_power
+     - tt
+     - 0.254 mW
+     - 0.278 mW
+   * - sleep_current
+     - ff_hot
+     - 0.702 uA
+     - 0.701 uA
+   * - read_path_margin, worst sample
+     - ss_cold and sf_cold, fast mode
+     - 0.394 ns
+     - 0.421 ns
+   * - function_typical, function_lowpower, wake_retention, hold_fast, hold_lp, sleep_timing rows
+     - as the rows
+     - 0 bit errors
+     - 0 bit errors
+   * - access_dout_edges, dout_after_wake
+     - every corner
+     - 0 edges
+     - 0 edges
+
+Every access grows by 0.3 to 0.5 ns in fast mode and by 13 to 15% in low-power mode, most of it in
+the drawn sense's output latch (section 11.4). The wake grows by 0.2 to 0.4 ns, its first read being
+an access. Active power grows by 9%, from the wire on the bitlines, row lines and sense nets. The
+sleep current does not move, because the array's leakage is in its devices. The cell, write and
+power-up rows do not use the array and did not move.
+
+The read-path bench stays a slice of one column's cells (section 7), because one run on the full
+extracted array took 78 s against 15 s for the slice (ss_cold, fast mode, nominal), which would
+put the 160 runs of the row near 210 CPU-minutes against its 50. Its wire loads are the extracted
+ones, less the coupling between bitlines that fall together. On nominal runs of both benches the
+slice's margin is still larger than the full array's, as the table shows, so the row's figures
+carry that offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Full extracted array
+     - Slice
+     - Offset
+   * - ss_cold, fast, 1.08 V
+     - 0.653 ns
+     - 0.671 ns
+     - 0.018 ns
+   * - sf_cold, fast, 1.08 V
+     - 0.524 ns
+     - 0.537 ns
+     - 0.013 ns
+   * - ss_cold, low-power, 0.76 V
+     - 2.338 ns
+     - 2.398 ns
+     - 0.060 ns
+   * - sf_cold, low-power, 0.76 V
+     - 1.648 ns
+     - 1.686 ns
+     - 0.038 ns
+
+The worst samples of the row, 0.421 ns in fast mode and LPWORST ns in low-power mode, exceed these
+offsets many times over.
+
+11.6 Layout fault
+-----------------
+
+The planted layout fault draws the replica bitline short at the bottom of the replica column
+(tests/faults/short_replica_bitline.patch), so the gate capacitor that sets the replica's trip
+hangs off a stub of Metal2. The layout still passes DRC, and a macro built from it would read
+with an early latch enable. LVS of gl_array catches it (gislatch_core, fails = lvs:gl_array), in
+6 s.
+
+11.7 Cost
+---------
+
+`make layout` draws the five cells in under a second, and gislatch_core's DRC, LVS, extraction,
+core_read_snm and the fault take about 30 s in all. On the macro the
+drawn core raises the CPU of the whole-macro benches by 10 to 15%. In the clean-clone CI of commit
+859af7c (nothing else on the machine), pattern_lp took 240.9 CPU-minutes against 210.1 on the
+schematic, with its longest run 3,018 s against 2,655 s, access 29.2 against 23.9 and wake 33.6
+against 32.6. The whole CI took 436.4 CPU-minutes in 677 runs against 394.9, and 3,449 s of wall
+time against 3,123 s. The 41.5 CPU-minutes added are within the budget's 70 for the extracted
+core (section 3.4).

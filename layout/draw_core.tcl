@@ -41,6 +41,33 @@ proc device {type name w l x y {topc 1}} {
         viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
 }
 
+# Generated devices from a table of name, type, w, l, nf, topc, botc and the
+# lower-left corner of the bounding box.
+proc place_devices {devices} {
+    foreach {name type w l nf topc botc x y} $devices {
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
+            viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
+        select cell $name
+        move to ${x}um ${y}um
+    }
+    select clear
+}
+
+proc paint_all {wires} {
+    foreach {layer x1 y1 x2 y2} $wires {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc make_ports {ports} {
+    foreach {name layer x1 y1 x2 y2} $ports {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c $layer
+        port make
+    }
+}
+
 # Instance of a drawn tile with its origin at x y.
 proc place {cell name x y} {
     box ${x}um ${y}um ${x}um ${y}um

@@ -27,14 +27,7 @@ proc draw_gl_column {} {
     }
     # Series pairs (mke and mkp, mpd2 and mpd1, mnd2 and mnd1) share their middle
     # diffusion, and mpc shares its vddp source with mpw.
-    foreach {name type w l nf topc botc x y} $devices {
-        box 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-            viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
-        select cell $name
-        move to ${x}um ${y}um
-    }
-    select clear
+    place_devices $devices
 
     # -------------------------------------------------------------------------
     # Wells, taps and rails
@@ -110,10 +103,7 @@ proc draw_gl_column {} {
         via1    4.28  2.425 4.48  2.625 \
         metal2  2.23  2.425 4.525 2.625
 
-    foreach {layer x1 y1 x2 y2} $wires {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
+    paint_all $wires
 
     # -------------------------------------------------------------------------
     # Ports
@@ -129,10 +119,6 @@ proc draw_gl_column {} {
         vddp   metal1  0.00  5.07  0.20  5.51
         vss    metal1  0.00  0.00  0.20  0.40
     }
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }
+    make_ports $ports
     box 0um 0um 5.00um 6.60um
 }

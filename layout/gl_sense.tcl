@@ -30,14 +30,7 @@ proc draw_gl_sense {} {
     }
     # The feedback pairs share their middle diffusion, and mnf1 shares its vss
     # source with mne.
-    foreach {name type w l nf topc botc x y} $devices {
-        box 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-            viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
-        select cell $name
-        move to ${x}um ${y}um
-    }
-    select clear
+    place_devices $devices
 
     # -------------------------------------------------------------------------
     # Wells, taps and rails
@@ -169,10 +162,7 @@ proc draw_gl_sense {} {
         metal3  4.23  0.46  4.43  7.37 \
         metal3  4.675 0.005 4.875 6.31
 
-    foreach {layer x1 y1 x2 y2} $wires {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
+    paint_all $wires
 
     # -------------------------------------------------------------------------
     # Ports
@@ -187,10 +177,6 @@ proc draw_gl_sense {} {
         vddp   metal1  0.00  5.40  0.20  5.84
         vss    metal1  0.00  1.58  0.20  1.94
     }
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }
+    make_ports $ports
     box 0um 0um 5.00um 7.60um
 }

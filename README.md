@@ -47,47 +47,61 @@ corners (pin_timing bench, schematic, design notes section 10). The hold is reso
 | Fast | 0.48 ns | 0.06 ns |
 | Low-power | 1.48 ns | 0.06 ns |
 
+## Drawn core
+
+The 16 x 16 array with its replica column, and one column's periphery (gl_column and gl_sense), are
+drawn in Magic from the kit's MOS generator by layout/draw_core.tcl. `make layout` writes their GDS
+to build/layout, and signoff/gislatch_core.toml checks them with the kit's DRC deck, LVS and
+extraction. The bitcell is 5.00 x 4.10 um, the array 5,814 um2. The replica column stands between
+data columns 7 and 8. Design notes section 11 gives the floorplan and the extracted loads.
+
+![Drawn array](doc/gl_array.png)
+
 ## Results
 
-The figures below come from the schematic (pre-layout netlists with the kit's estimated junctions
-and cparasitic wire loads), from the clean-clone CI runs of commits f758a51 and 9ea2855 (equal figures) unless the row says
-otherwise. The 0.7 V pattern is a record made outside CI by `make pattern-0v7` (design notes,
-section 3.5). In CI its stretch row reads the real-number model, which is not built yet.
-No figure comes from an extracted layout yet, and every open row is listed in signoff/pending.
-The design notes give the cost of each run and the settings behind it.
+The figures below come from the clean-clone CI of commit e2f6a0a unless the row says otherwise.
+Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
+cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
+netlists with the kit's estimated junctions). Rows marked "schematic" use no drawn cell. The 0.7 V
+pattern is a record made outside CI by `make pattern-0v7` on the schematic (design notes, section
+3.5). In CI its stretch row reads the real-number model, which is not built yet. Every open row is
+listed in signoff/pending, and the design notes give the cost of each run and the settings behind
+it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
+| Read SNM of the drawn bitcell, 0.76 V, mean minus 3 sigma, 40 samples | snm (gislatch_core) | tt; fs_hot by hand | 102.4 mV; 80.66 mV | at least 80 mV | extracted bitcell |
 | Read SNM, 0.76 V, mean minus 3 sigma, 40 samples | snm | fs_hot (worst) | 93.6 mV | at least 80 mV | schematic |
 | Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot (worst) | 265 mV | at least 200 mV | schematic |
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | sf_cold (worst) | 330 mV | at least 200 mV | schematic |
 | Fast-mode write of 1 at 1.08 V, 40 samples | write_fast | ss_cold, sf_cold | 40 of 40 written | every sample | schematic |
-| Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | schematic |
-| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | 0 bit errors | 0 | schematic |
+| Checkerboard then inverse, fast mode, 100 MHz | pattern_fast | tt | 0 bit errors | 0 | extracted core |
+| Checkerboard then inverse, low-power mode, 10 MHz | pattern_lp | every corner | 0 bit errors | 0 | extracted core |
 | Checkerboard then inverse, low-power mode at 0.7 V (stretch) | make pattern-0v7, commit e08fc17 | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 4.270 us in cycle 42, with 0 bit errors in the 16 reads before it | 0 | schematic |
-| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 6.59, 13.74, 3.80, 8.88, 6.96 ns; at 0.7 V (make pattern-0v7) 11.20, 22.35, 6.24, 12.94, 9.22 ns, sf_cold over the reads before its stall | at most 40 ns | schematic |
-| Read access at 1.08 V (binds the extracted array) | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 2.74, 3.55, 2.20, 2.77, 2.79 ns | at most 5 ns | schematic |
-| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.31, 8.66, 6.73, 7.89, 7.91 ns | at most 20 ns | schematic |
-| Bits lost over sleep and wake | wake | every corner | 0 | 0 | schematic |
-| Sleep current, checkerboard stored | sleep | ff_hot | 0.702 uA | at most 1 uA | schematic |
+| Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.55, 15.60, 4.35, 10.06, 7.96 ns | at most 40 ns | extracted core |
+| Read access at 1.08 V | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.13, 4.03, 2.53, 3.15, 3.18 ns | at most 5 ns | extracted core |
+| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.57, 9.00, 6.92, 8.20, 8.25 ns | at most 20 ns | extracted core |
+| Bits lost over sleep and wake | wake | every corner | 0 | 0 | extracted core |
+| Sleep current, checkerboard stored | sleep | ff_hot | 0.701 uA | at most 1 uA | extracted core |
 | Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
-| Active power, alternating read and write | power | tt | 0.254 mW | at most 0.5 mW | schematic |
+| Active power, alternating read and write | power | tt | 0.278 mW | at most 0.5 mW | extracted core |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
-| Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | schematic |
-| Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.39 ns fast, 1.16 ns low-power | at least 0 ns | schematic |
-| DOUT rises between wake and the first read | wake | every corner | 0 | 0 | schematic |
-| DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | schematic |
-| SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | schematic |
+| Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | extracted core |
+| Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.42 ns fast, LPWORST ns low-power | at least 0 ns | extracted column and sense, extracted wire loads on a slice of cells |
+| DOUT rises between wake and the first read | wake | every corner | 0 | 0 | extracted core |
+| DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | extracted core |
+| SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | extracted core |
 | Highest unselected wordline at power-up, either rail order and mode | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
 
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
+ngspice, Yosys, Magic and the IHP SG13G2 kit under $PDK_ROOT (KLayout only for `make layout-png`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The first make target that needs Python makes a virtual environment in
 build/venv from requirements.txt, so a fresh clone needs no other set-up.
 
-Run the tests (pytest, then the whole sign-off), and the macro's pattern at the typical corner:
+Run the tests (pytest, then the layout and the sign-off of the drawn core and of the macro), and
+the macro's pattern at the typical corner:
 
     make test
     make pattern
