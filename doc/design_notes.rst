@@ -590,7 +590,7 @@ HOME, eight workers on 8 cores and nothing else on the machine) beside its row o
    * - Extracted core, added load on every macro run
      -
      - 70
-     - 41.5 in the CI of commit 859af7c
+     - 0.1 (07f36e9) to 41.5 (859af7c)
      -
    * - Planted faults
      -
@@ -628,9 +628,9 @@ a stretch row whose bench is missing as not measured and fails nothing under it,
 row has a project key.
 
 Since the core was drawn, every whole-macro run simulates its extraction. In the clean-clone CI of
-commit 859af7c this took the whole to 436.4 CPU-minutes and 3,449 s, with pattern_lp at 240.9
-CPU-minutes and its longest run at 3,018 s (section 11.7). pattern_lp is over its own row of 220
-by 20.9 CPU-minutes, which the row for the extracted core's added load carries.
+commit 07f36e9 this took the whole to 395.0 CPU-minutes and 3,126 s, with pattern_lp at 216.0
+CPU-minutes and its longest run at 2,719 s. The CI of commit 859af7c took 436.4 CPU-minutes and
+3,449 s for the same work, with pattern_lp at 240.9 (section 11.7).
 
 3.5 The 0.7 V pattern
 ---------------------
@@ -957,13 +957,12 @@ for one run, within the 50 CPU-minutes and 0.3 CPU-minutes a run of the run budg
 
 The table above comes from the schematic, with 8 fF of bitline wire and 10 fF of wordline wire.
 Since the core was drawn, gl_column and gl_sense are simulated from their extraction, and the wire
-loads are those that extraction of the drawn array gives (10.3 fF on an inner data bitline, 10.7
-fF on the replica bitline and 15.7 fF on a read wordline, section 11.3), lumped to ground. The
-bench is still a slice, with each idle cell reduced to its T1, because the flat extracted array
-(1,905 devices and 10,334 capacitors) would put the 160 runs over the budget's 50 CPU-minutes.
-Lumping the coupling between bitlines to ground slows a data bitline of an all-zero word, whose
-neighbours fall with it, so the slice errs toward a smaller margin. Section 11.5 gives its figures
-on the drawn core.
+loads come from extraction of the drawn array, lumped to ground: 10.0 fF on a data bitline and
+10.1 fF on the replica bitline (their extracted wire less the coupling to neighbouring bitlines,
+which fall with them in an all-zero word) and 16 fF on the read wordline (section 11.3). The bench
+is still a slice, with each idle cell reduced to its T1, because one run on the flat extracted
+array (1,905 devices and 10,334 capacitors) takes five times as long. Section 11.5 gives its
+figures on the drawn core and the offset between the slice and the full array.
 
 8. Crossings
 ============
@@ -2063,8 +2062,8 @@ taken from the CLK edge to the crossing of half the supply, in the read of 0 fro
 The extracted array slows the bitline by 76 ps and, at the array's edge, left the replica
 where it was, which is why the replica column was moved (section 2). The drawn sense adds most of
 the rest: le, le_n, store and q each carry 3 to 4 fF of wire, so le to q grows from 0.20 to
-0.48 ns. read_access keeps about 1 ns to its 5 ns limit. An access run on the drawn core took
-6.2 to 6.5 CPU-minutes against 5.3 on the schematic (8,340 to 8,473 iterations).
+0.48 ns. read_access keeps about 1 ns to its 5 ns limit. The access runs by hand took 8,340 to
+8,473 iterations against 8,593 on the schematic at tt, so the drawn core adds no iterations.
 
 11.5 The macro on the drawn core
 --------------------------------
@@ -2074,7 +2073,7 @@ whole-macro bench simulates the flat extracted array, with its bitline coupling,
 column and sense cells. gl_rows, gl_power, gl_input and gl_sequencer stay schematic. The macro
 decks no longer include gl_array.sp, so a run without the extraction fails ('layout of gl_array:
 there is no file build/layout/gl_array.gds', row not measured) and never falls back to the
-schematic. The table sets the figures of the clean-clone CI on the drawn core (commit e2f6a0a)
+schematic. The table sets the figures of the clean-clone CI on the drawn core (commit 07f36e9)
 beside those of the CI on the schematic (commit 9ea2855). Every row is met in both.
 
 .. list-table::
@@ -2154,7 +2153,7 @@ carry that offset.
      - 1.686 ns
      - 0.038 ns
 
-The worst samples of the row, 0.421 ns in fast mode and LPWORST ns in low-power mode, exceed these
+The worst samples of the row, 0.421 ns in fast mode and 1.087 ns in low-power mode (against 1.156 ns on the schematic), exceed these
 offsets many times over.
 
 11.6 Layout fault
@@ -2170,10 +2169,10 @@ with an early latch enable. LVS of gl_array catches it (gislatch_core, fails = l
 ---------
 
 `make layout` draws the five cells in under a second, and gislatch_core's DRC, LVS, extraction,
-core_read_snm and the fault take about 30 s in all. On the macro the
-drawn core raises the CPU of the whole-macro benches by 10 to 15%. In the clean-clone CI of commit
-859af7c (nothing else on the machine), pattern_lp took 240.9 CPU-minutes against 210.1 on the
-schematic, with its longest run 3,018 s against 2,655 s, access 29.2 against 23.9 and wake 33.6
-against 32.6. The whole CI took 436.4 CPU-minutes in 677 runs against 394.9, and 3,449 s of wall
-time against 3,123 s. The 41.5 CPU-minutes added are within the budget's 70 for the extracted
-core (section 3.4).
+core_read_snm and the fault take about 30 s in all. On the macro the drawn core costs little. In
+the clean-clone CI of commit 07f36e9 the whole took 395.0 CPU-minutes in 677 runs and 3,126 s of
+wall time, against 394.9 and 3,123 s on the schematic (commit 9ea2855). pattern_lp took 216.0
+CPU-minutes against 210.1, with its longest run at 2,719 s against 2,655 s, and access 23.7
+against 23.9. The CI of commit 859af7c, with the same netlists but for hold_fast's TMAX, took
+436.4 CPU-minutes and 3,449 s, with pattern_lp at 240.9, so the machine moves the cost of the same
+work by about 10% from one CI to the next, more than the drawn core adds.

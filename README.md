@@ -59,7 +59,7 @@ data columns 7 and 8. Design notes section 11 gives the floorplan and the extrac
 
 ## Results
 
-The figures below come from the clean-clone CI of commit e2f6a0a unless the row says otherwise.
+The figures below come from the clean-clone CI of commit 07f36e9 unless the row says otherwise.
 Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
 netlists with the kit's estimated junctions). Rows marked "schematic" use no drawn cell. The 0.7 V
@@ -87,7 +87,7 @@ it.
 | Active power, alternating read and write | power | tt | 0.278 mW | at most 0.5 mW | extracted core |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
 | Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | extracted core |
-| Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.42 ns fast, LPWORST ns low-power | at least 0 ns | extracted column and sense, extracted wire loads on a slice of cells |
+| Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.42 ns fast, 1.09 ns low-power | at least 0 ns | extracted column and sense, extracted wire loads on a slice of cells |
 | DOUT rises between wake and the first read | wake | every corner | 0 | 0 | extracted core |
 | DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | extracted core |
 | SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | extracted core |
