@@ -41,8 +41,8 @@ vmode_s mode_s 0  {mode_level}
 rmode_s mode_s mode_r 50
 xbmode  mode   mode_r vddp  0  sg13g2_buf_1
 
-* row 0 read wordline at 1.5 ns, a pull-up near the row driver's 2 um, and the wire
-* and bitline loads that extraction of the drawn array gives
+* row 0 read wordline at 1.5 ns, a pull-up near the row driver's 2 um, and the
+* wordline wire of the drawn array
 vwl_s   wl_s   0  pwl(0 0  1.5n 0  1.6n {supply})
 rwl_s   wl_s   wl_r   50
 xbwl    wl     wl_r   vdda  0  sg13g2_buf_2
@@ -63,7 +63,9 @@ xsar    rbl  0  vddp  rnc  rep  vddp  0  gl_sense
 * is held at VDDA by the cell's closed loop when it stores 1. T1 alone keeps the
 * bitline's junction, overlap and leakage load, so the other 15 cells are their
 * T1 with its source on VDDA. A stored 1 leaks into the falling bitline and
-* slows it, the worst idle data for the margin.
+* slows it, the worst idle data for the margin. Each bitline carries the wire of
+* the drawn array's slowest column, less its coupling to the bitlines that fall
+* with it.
 
 xcol0   bl0   pre_n  wd_en  dq  sn0   mode  vddp  0  gl_column
 xsa0    bl0   latch_en  vddp  q0   sn0   vddp  0  gl_sense

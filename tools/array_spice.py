@@ -63,9 +63,10 @@ def replica_column():
     out = banner("gl_replica_column.sp", "replica column with estimated wire load")
     out += continued(f".subckt gl_replica_column rbl {names('wl')} vdda nw vss")
 
-    out += ["", "* wire load as extracted on the drawn replica bitline",
+    out += ["", "* wire load of the drawn replica bitline, less its coupling to the data bitlines",
+            "* that fall with it",
             f"xcwire  rbl  vss cparasitic c={BITLINE_WIRE}",
-            f"xcload  vss  rbl  vss  vss  sg13_lv_nmos  {REPLICA_LOAD}"]
+            f"xcload  vss  rbl  vss  vss  sg13_lv_nmos  {REPLICA_LOAD}   ; gl_array's gate capacitor"]
 
     out += ["", "* replica cells, each row's own on its wordline"]
     for row in range(ROWS):
