@@ -18,8 +18,9 @@ xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u   ; 0.2 ns into
 * Well switch, vnw on vdd in fast mode and on vwwl in low-power mode
 * -----------------------------------------------------------------------------
 * Fast mode ties vnw to vdd even where vwwl is the higher rail. The PMOS with
-* their source on vwwl then see up to 0.24 V of forward source-well bias, far
-* below junction turn-on.
+* their source on vwwl then see up to 0.24 V of forward source-well bias once
+* both rails are up, below junction turn-on. At power-up with vwwl first the
+* bias reaches 0.65 V for about 24 ns at ff_hot while vdd ramps.
 * The former cross-coupled pair is left out. With either rail missing the
 * switches below already tie vnw to the rail that is up, and in simulation the
 * pair changed no settled level but leaked with the rails apart.

@@ -879,6 +879,58 @@ of isolation and the first rising edge (dout_pulses_before_read), which the proj
 dout_after_wake holds at 0, and it gave 0 at tt and ss_cold with the preset in place (wake bench,
 schematic).
 
+6.1 Retention at the lowest clamp level
+---------------------------------------
+
+With VDD at 1.08 V and the fast-process, 85 C devices, the clamp holds VDDA at its lowest level
+while the array leaks most. The sleep and wake benches were run once there with a checkerboard
+stored (`signoff sim signoff/gislatch.toml sleep --corner ff_hot --at vdd=1.08`, and the same for
+wake, on the core as drawn in commit c4c1658, array, column and sense extracted, VWWL at the
+corner's 1.32 V). The table gives the figures beside the locked sleep run at 1.32 V (CI of commit
+07f36e9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - VDD 1.08 V
+     - VDD 1.32 V
+   * - VDDA in sleep, settled
+     - 0.705 V
+     - 0.934 V (schematic, section 6)
+   * - VDDA slope at the end of the sleep run
+     - 1.0e-6 mV/us
+     - below 1e-7 mV/us
+   * - Sleep current, VDD plus VWWL
+     - 0.760 uA
+     - 0.701 uA
+   * - From VWWL
+     - 0.182 uA
+     - 0.038 uA (schematic, section 6)
+   * - Into VDDA, clamp plus header A
+     - 442 nA
+     - 504 nA (schematic, section 6)
+   * - Cells flipped in sleep
+     - 0
+     - 0
+   * - Wake to first correct read
+     - 7.61 ns
+     - 6.92 ns
+   * - Bits lost over sleep and wake
+     - 0
+     - 0
+   * - DOUT rises before the first read
+     - 0
+     - 0
+
+No bit was lost. VDDA settles at 0.705 V, 0.06 V below the 0.765 V that one PMOS threshold under
+VDD gives by hand, and every cell still held its word through 5 us of sleep and the wake. The hold
+margin of the cell at that level was not measured. The sleep current is higher than at 1.32 V although VDD is lower. In fast mode the n-well
+follows VDD, so with VWWL 0.24 V above it the PMOS sourced from VWWL see that forward source-well
+bias and leak 0.18 uA from VWWL (well-switch-fast in signoff/pending). The run is still 24% under
+the 1 uA limit, which the specification sets at 1.32 V alone. The sleep run took 43 s and the wake
+run 480 s of CPU (12,531 iterations).
+
 7. Read path under mismatch
 ===========================
 
@@ -1665,6 +1717,51 @@ VDD 0.46 V (section 3.1). A breakpoint grid over the two ramps with TMAX 5 ns el
 as much as TMAX 0.25 ns. After the change a run cost 88 to 100 s (7,600 to 7,860 iterations),
 two runs at a time.
 
+The powerup bench also sums the junction currents that the PSP model gives for the PMOS on VNW,
+with the kit's estimated junction areas. well_inject covers the VWWL junction of the 68 PMOS whose
+source sits on VWWL, and well_all both junctions of all 201 PMOS on VNW. The table gives the
+forward bias of VWWL over VNW and the forward junction current (powerup bench, schematic,
+`signoff sim signoff/gislatch.toml powerup --corner ff_hot,ss_cold --at vdd_first=1,0 --at
+fast=1,0`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode, order
+     - Forward bias
+     - well_inject, peak and charge
+     - well_all, peak and charge
+   * - ff_hot, fast, VWWL first
+     - 650 mV at 458.7 ns
+     - 6.57 uA, 0.0325 pC
+     - 13.5 uA, 0.0669 pC
+   * - ff_hot, low-power, VWWL first
+     - 270 mV at 46.9 ns
+     - 1.4 nA, 2.1e-5 pC
+     - 3.0 nA, 4.0e-5 pC
+   * - ss_cold, fast, VWWL first
+     - 401 mV at 85.6 ns, 344 mV at the VDD changeover
+     - 8.0 pA, 2.2e-7 pC
+     - 18 pA, 4.6e-7 pC
+   * - ss_cold, low-power, VWWL first
+     - 401 mV at 85.6 ns
+     - 8.0 pA, 2.0e-7 pC
+     - 18 pA, 4.3e-7 pC
+
+With VDD first the forward bias stays below 6.1 mV in every run. At ff_hot in fast mode with VWWL
+first the bias exceeds 0.4 V for 23.8 ns and the injected current exceeds 1 uA for 8.3 ns. At ss_cold
+the largest bias comes while VWWL ramps alone and VNW lags it, not at the changeover. The kit's
+JUNCAP2 parameters give an sg13_lv_pmos at 0.65 V and 85 C 0.44 uA for each um2 of bottom junction
+and 20 nA for each um of gate edge, 170 nA for the source of a 1 um device. The current falls by
+about a decade for every 85 mV less bias, and the process corners change only the junction
+capacitance. The model holds no parasitic bipolar, so the simulation returns all of this current to
+VNW. In silicon part of it reaches the substrate through the vertical PNP, at most the 13.5 uA of
+well_all. To forward-bias the parasitic NPN by 0.5 V, that current would need about 37 kOhm between
+the injecting devices and a substrate tie (0.5 V over 13.5 uA, not an extraction). The rows are not
+drawn, so that resistance is not known. A slower board ramp lengthens the pulse and scales the
+charge, which was not run. The sum reads each device by name and checks the count of its terms, so
+a renamed or removed device fails the bench.
+
 9.2 SLEEP against a write
 -------------------------
 
@@ -1946,13 +2043,37 @@ between the array's bottom edge and the periphery is not extracted.
 
 `signoff run signoff/gislatch_core.toml` passes DRC with no error and LVS for all five cells, the
 assembled array included, and catches the layout fault (section 11.6). The locked row
-core_read_snm is judged with 40 mismatch samples at tt, where the drawn bitcell gives 102.4 mV.
-By hand at fs_hot, the corner that binds the schematic's read_snm, the drawn bitcell gives
-80.66 mV against 93.57 mV for the schematic (`signoff sim ... snm --corner fs_hot --at vdd=0.76`
-on both configurations, 40 samples each). The means agree within 2 mV (116.4 and 118.4 mV), and
-the spread differs (11.9 against 8.3 mV a sigma). The extraction renumbers the devices, so each
-sample draws its mismatch differently, and with 40 samples the two spreads are not shown to
-differ. The cause was not separated further.
+core_read_snm is judged with 40 mismatch samples at each of the five corners. The table gives the
+mean minus 3 sigma of the smaller lobe of the drawn and extracted bitcell at 0.76 V, from
+`signoff run signoff/gislatch_core.toml` run by hand on the core as drawn in commit c4c1658
+(extracted bitcell, fixed seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smaller lobe, mean minus 3 sigma
+   * - tt
+     - 102.40 mV
+   * - ss_cold
+     - 97.86 mV
+   * - ff_hot
+     - 100.29 mV
+   * - sf_cold
+     - 122.29 mV
+   * - fs_hot
+     - 80.66 mV
+
+The row is met at every corner, but at fs_hot by 0.66 mV, which is inside the sampling error of a
+40-sample mean minus 3 sigma (about a third of a sigma, 4 mV). With 200 samples the same corner gives
+83.78 mV (sigma 11.3 mV, lowest sample 83.17 mV, `signoff sim signoff/gislatch_core.toml snm
+--corner fs_hot --at vdd=0.76 --samples 200`). The schematic bitcell gives 93.57 mV there
+(`signoff sim ... snm --corner fs_hot --at vdd=0.76` on both configurations, 40 samples each). The
+means agree within 2 mV (116.4 and 118.4 mV), and the spread differs (11.9 against 8.3 mV a sigma).
+The extraction renumbers the devices, so each sample draws its mismatch differently, and with 40
+samples the two spreads are not shown to differ. The cause was not separated further. The cell is
+not resized yet. The lobe that binds is the one that holds 0, limited by the low INV1 trip, so the
+first remedy is a wider INV2 pull-down and feedback NMOS, which a write never fights.
 
 11.3 Extracted loads
 --------------------

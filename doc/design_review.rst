@@ -426,3 +426,64 @@ Drawing the core and putting its extraction back into the macro found the cases 
      - None yet. It is listed in signoff/pending.
      - Not run.
 
+
+8. Findings of the review of the drawn core
+===========================================
+
+After the drawn core landed, the project was reviewed from a clean clone's CI, the drawn core's
+sign-off, hand runs of the snm bench on the drawn bitcell, and whole-macro runs of a deck written
+from the pins alone. The architecture did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - core_read_snm had samples and no corners, so its 40 samples ran at tt alone. At fs_hot the
+       drawn bitcell gives 80.66 mV against the 80 mV limit, inside the sampling error of a
+       40-sample mean minus 3 sigma.
+     - high
+     - The locked row lists the five corners, with no limit changed. The cell is not resized yet.
+       A wider INV2 pull-down and feedback NMOS is the first remedy.
+     - core_read_snm at every corner in CI (gislatch_core). By hand: 97.86 to 122.29 mV at the
+       other corners, and 83.78 mV with 200 samples at fs_hot (design notes, section 11.2).
+   * - P2
+     - The same CI took 4,542 s and 574 CPU-minutes on a slower machine, against 3,126 s and 395,
+       so the 120-minute limit holds only if every new bench stays in its row at the slow rate.
+     - high
+     - The run budget carries the slow CI's column, and every new bench is held to its row at that
+       rate. The model bench's transistor read is one write and one read of one word.
+     - tools/run_times.py in CI (each run's CPU time and the wall time), and the budget table in
+       design notes section 3.4.
+   * - P3
+     - The pending row runtime-30min measured CI against a 90-minute bound, not the
+       specification's 30-minute aim.
+     - low
+     - The row states CI's wall time and the longest run against the 30-minute aim.
+     - signoff/pending, printed by CI.
+   * - P4
+     - In fast mode with VWWL first, the PMOS sourced from VWWL sit up to 0.65 V above their
+       n-well for 24 ns at ff_hot, and the junction current was not known.
+     - medium
+     - The powerup bench prints the peak and the charge of that current from the kit's junction
+       model and estimated junction areas.
+     - powerup at ss_cold and ff_hot in CI (row powerup_wordline runs), figures in design notes
+       section 9.1 and the pending row well-switch-powerup.
+   * - P5
+     - With VDD at 1.08 V at ff_hot the clamp holds VDDA at its lowest level with the highest
+       leakage, and no whole-macro sleep and wake had run there.
+     - medium
+     - One recorded run of the sleep and wake benches at that crossing, with a checkerboard stored.
+     - Design notes section 6.1: VDDA 0.705 V, 0.760 uA, 0 cells flipped, 0 bits lost.
+   * - P6
+     - signoff labels every macro figure "schematic", because the rows, power, input and sequencer
+       blocks stay schematic, while the README called them "extracted core".
+     - low
+     - The README says which cells are extracted and that signoff prints such figures as met on the
+       schematic.
+     - README, section Results.

@@ -11,8 +11,15 @@ from gislatch.sweep import SweepError, run_dir
 NS = 1e-9
 ROWS = 16
 RAILS = {"vdd": ("v(vdd)", "i(vsup)"), "vwwl": ("v(vwwl)", "i(vwsup)")}
-COLUMNS = ([name for pair in RAILS.values() for name in pair] + ["v(vdda)"]
-           + [f"v({line}{row})" for line in ("wl", "w", "wb") for row in range(ROWS)])
+
+# n-well junction sums and the device count each must hold
+# well_inject has the PMOS with their source on vwwl (4 a row, 3 in the detector,
+# xswa), well_all both junctions of every PMOS on vnw (12 a row, 6, 3).
+WELL_SUMS = {"well_inject": 68, "well_all": 201}
+
+COLUMNS = ([name for pair in RAILS.values() for name in pair] + ["v(vdda)", "v(vnw)"]
+           + [f"v({line}{row})" for line in ("wl", "w", "wb") for row in range(ROWS)]
+           + [name for well_sum in WELL_SUMS for name in (well_sum, f"{well_sum}_terms")])
 
 
 def rail_times(time, level):
@@ -35,6 +42,17 @@ def peak(time, lines, start, stop):
     block = lines[:, keep]
     line, index = np.unravel_index(np.argmax(block), block.shape)
     return float(block[line, index]), float(time[keep][index]), int(line)
+
+
+def well_current(time, waves, name):
+    """Peak (A), its time (s) and charge (C) of the forward part of a junction sum."""
+    terms = waves[f"{name}_terms"]
+    if not np.all(terms == WELL_SUMS[name]):
+        raise SweepError(f"{name} sums {int(np.min(terms))} to {int(np.max(terms))} terms, "
+                         f"{WELL_SUMS[name]} expected")
+    forward = np.clip(waves[name], 0.0, None)
+    index = int(np.argmax(forward))
+    return float(forward[index]), float(time[index]), float(np.trapezoid(forward, time))
 
 
 def figures(waves):
@@ -62,6 +80,17 @@ def figures(waves):
     result["w_drop_after_mv"] = peak(time, feedback_low, settled, stop + 1)[0] * 1e3
     result["wb_peak_ramp_mv"] = peak(time, feedback_high, time[0], settled)[0] * 1e3
     result["wb_peak_after_mv"] = peak(time, feedback_high, settled, stop + 1)[0] * 1e3
+
+    # n-well forward bias and junction current
+    forward = waves["v(vwwl)"] - waves["v(vnw)"]
+    result["well_forward_peak_mv"] = float(np.max(forward)) * 1e3
+    result["t_well_forward_peak_ns"] = float(time[np.argmax(forward)]) / NS
+    inject_peak, inject_time, inject_charge = well_current(time, waves, "well_inject")
+    all_peak, _, all_charge = well_current(time, waves, "well_all")
+    result.update({"well_inject_peak_ua": inject_peak * 1e6,
+                   "t_well_inject_peak_ns": inject_time / NS,
+                   "well_inject_charge_pc": inject_charge * 1e12,
+                   "well_all_peak_ua": all_peak * 1e6, "well_all_charge_pc": all_charge * 1e12})
 
     # supply currents: peak, with one rail missing, and settled
     hold_start = ramps[first][1] + 0.5 * (ramps[second][0] - ramps[first][1])

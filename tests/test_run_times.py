@@ -62,3 +62,26 @@ def test_no_logs_fails(tmp_path):
     assert run_times.main([str(tmp_path)]) == 1
     with pytest.raises(run_times.TimesError):
         run_times.collect(tmp_path)
+
+
+def test_command_bench_decks_count(tmp_path, capsys):
+    run = tmp_path / "spec" / "model" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model_access_ns = 4.0\n")
+    (run / "model_core.log").write_text(FINISHED.format(seconds=30.0, iterations=900, points=300))
+    (run / "model_read.log").write_text(FINISHED.format(seconds=90.0, iterations=4000,
+                                                        points=900))
+    assert run_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "spec/model/ss_cold/model_read" in out
+    model = next(line for line in out.splitlines() if line.startswith("model "))
+    assert model.split()[1:4] == ["2", "2.0", "90.0"]
+
+
+def test_unfinished_command_deck_fails(tmp_path, capsys):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("")
+    (run / "model_read.log").write_text("Circuit: gislatch\n")
+    assert run_times.main([str(tmp_path)]) == 1
+    assert "model_read.log" in capsys.readouterr().err

@@ -29,14 +29,24 @@ def read_log(path):
             int(points[-1]) if points else None)
 
 
+def command_logs(folder):
+    """ngspice logs that a command bench wrote beside its command.log, one a deck."""
+    logs = []
+    for command in Path(folder).rglob("command.log"):
+        logs += [log for log in command.parent.glob("*.log")
+                 if log.name not in ("command.log", "post.log")]
+    return logs
+
+
 def collect(folder):
-    logs = sorted(Path(folder).rglob("run.log"))
+    logs = sorted(list(Path(folder).rglob("run.log")) + command_logs(folder))
     if not logs:
         raise TimesError(f"no ngspice run.log under {folder}")
     rows, missing = [], []
     for log in logs:
+        name = log.parent if log.name == "run.log" else log.with_suffix("")
         try:
-            rows.append((str(log.parent.relative_to(folder)),) + read_log(log))
+            rows.append((str(name.relative_to(folder)),) + read_log(log))
         except TimesError as error:
             missing.append(str(error))
     return rows, missing

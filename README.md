@@ -62,7 +62,9 @@ data columns 7 and 8. Design notes section 11 gives the floorplan and the extrac
 The figures below come from the clean-clone CI of commit 07f36e9 unless the row says otherwise.
 Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
-netlists with the kit's estimated junctions). Rows marked "schematic" use no drawn cell. The 0.7 V
+netlists with the kit's estimated junctions). Because part of such a netlist is schematic, signoff
+labels these figures "met on the schematic" in its table and in spec/values.csv. Rows marked
+"schematic" use no drawn cell. The 0.7 V
 pattern is a record made outside CI by `make pattern-0v7` on the schematic (design notes, section
 3.5). In CI its stretch row reads the real-number model, which is not built yet. Every open row is
 listed in signoff/pending, and the design notes give the cost of each run and the settings behind
@@ -70,7 +72,7 @@ it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
-| Read SNM of the drawn bitcell, 0.76 V, mean minus 3 sigma, 40 samples | snm (gislatch_core) | tt; fs_hot by hand | 102.4 mV; 80.66 mV | at least 80 mV | extracted bitcell |
+| Read SNM of the drawn bitcell, 0.76 V, mean minus 3 sigma, 40 samples | snm (gislatch_core) | tt, ss_cold, ff_hot, sf_cold, fs_hot | 102.40, 97.86, 100.29, 122.29, 80.66 mV | at least 80 mV | extracted bitcell |
 | Read SNM, 0.76 V, mean minus 3 sigma, 40 samples | snm | fs_hot (worst) | 93.6 mV | at least 80 mV | schematic |
 | Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot (worst) | 265 mV | at least 200 mV | schematic |
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | sf_cold (worst) | 330 mV | at least 200 mV | schematic |
