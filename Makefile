@@ -14,9 +14,10 @@ CROSSING_CORES  ?= 1
 GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_macro.sp cells/gl_sequencer.sp \
              benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
              benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp \
-             benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp
+             benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp \
+             benches/model_read.sp benches/model_read_lp.sp
 
-.PHONY: all venv netlists sequencer layout layout-png check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones crossings pending clean
+.PHONY: all venv netlists sequencer layout layout-png check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -89,6 +90,10 @@ pattern-0v7: venv
 # sleep current with all ones stored, run outside CI and recorded
 sleep-ones: venv
 	$(SIGNOFF) sim $(CONFIG) sleep_ones --corner ff_hot
+
+# March C- through the model in both modes at the five corners, a record outside CI
+march: venv layout
+	$(SIGNOFF) sim tools/records.toml model_march --corner $(CORNERS) -j 5 --out build/march
 
 # block benches at the crossings of the ranges, a record outside CI
 # level_shift and well_switch set their own supplies, and signoff runs such a

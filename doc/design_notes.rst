@@ -124,6 +124,25 @@ rejected in the runs that finished, against 64 with TMAX 0.05 ns, so the 0.1 ns 
 edge too coarsely for the ff_hot edge rates, which section 3.1 gives as the way into the PSP
 models' failed iterates. hold_fast now steps at most 0.05 ns, which cost 379 s against 347 s.
 
+The model bench's clock run (gl_power, gl_input, gl_sequencer and gl_rows with 16 columns and
+senses on bitlines without cells) found no operating point at 0.7 V at ss_cold and fs_hot. gmin
+stepping, true gmin stepping and source stepping all failed, and the run stopped with 'timestep
+too small' at node vdd after 126 s, so model_pattern had no access parameters there. The 0.7 V
+slice, with the same power block and sequencer, converged at both corners. A copy at reltol 1e-3
+failed the same way. By hand at fs_hot, a 1 pS shunt on every node (gshunt, as the wake deck uses),
+a 1 TOhm shunt (rshunt) and both together each found the operating point in about 4,100
+iterations, with the same gclk, wlr, latch_en and DOUT edges to the picosecond. At ss_cold the
+gshunt alone still failed, as did gshunt 100 pS, gmin 1e-10 and 50 gmin steps, and both shunts
+together converged through source stepping. The clock run now carries both.
+
+A net named le made ngspice's save and wrdata stop with 'PPerror: syntax error', because le parses
+as an operator, and ngspice still exited 0 with no waveform file. The model decks name the latch
+enable latch_en, as read_path.sp does, and the model bench treats 'syntax error' in a log as a
+failed run.
+
+Icarus 13 gave wrong counts for x += $countones(a ^ b) in the model's testbenches (9 for a zero
+difference). The testbenches count wrong bits in a loop.
+
 3. Simulation cost
 ==================
 
@@ -643,15 +662,15 @@ stretch_pattern_0v7 therefore reads model_pattern.errors, the real-number model 
 runs at the same corner, and the transistor run is `make pattern-0v7`. No limit changed.
 
 A model that counts 0 bit errors at 0.7 V must be checked there, because at 0.7 V the read rests on
-the keeper, the low-power replica load and a sense trip near Vtn plus Vtp. Two things will check it,
-and neither is built yet (signoff/pending, model):
+the keeper, the low-power replica load and a sense trip near Vtn plus Vtp. Two things check it
+(section 3.6):
 
 - model_pattern reads one word on transistors at 0.7 V at the row's corner and prints the model's
-  access error, which a project row holds within 15% at every corner.
+  access error, which the project row model_pattern_access holds within 15% at every corner.
 - The model takes a margin for every race and block that can fail at 0.7 V from a block run at that
   corner (the sequencer's phase edges, the level shifter and wordline driver, a cell write with those
   edges, a bitline reading 1 between two falling neighbours, the replica against the slowest data
-  bitline), and counts a bit as wrong where any of its margins is negative. Its count is then
+  bitline), and counts a bit as wrong where any of its margins is negative. Its count is
   compared with the record below, corner by corner.
 
 The table gives `make pattern-0v7` run on commit e08fc17, whose netlists and pattern_lp deck are
@@ -715,6 +734,223 @@ iterations and about 45 CPU-minutes, so the stall is the step and not the circui
 deck keeps the 4 ns fine grid, because the longer one adds eight points to every rising edge of
 every pattern_lp run in CI, which is already at its row of the budget (section 3.4), and the record
 above stands as made.
+
+3.6 The 0.7 V pattern on the model
+----------------------------------
+
+The model_pattern bench gives the model a margin for every race and block that can fail at 0.7 V,
+taken from block runs at the row's corner with vlp at 0.7 V and VWWL at the corner's vwwl. The
+model then runs the checkerboard and its inverse in low-power mode, and a bit is wrong where any
+margin of its group, or of the group any, is negative. The access parameters of low-power mode come
+from the model bench's own block runs at 0.7 V, and one word is also read on the whole macro at
+0.7 V to check the model's access there.
+
+Two decks of the bench give the margins. model_pattern_trip sweeps a bitline at vlp through a
+gl_bitcell with its write wordline at VWWL and its feedback open, and through a gl_column and
+gl_sense with the keeper on, and gives the trip of INV1 (qb equal to q) and of the sense inverter
+(sn at half of vddp). model_pattern_slice runs one write of 0xAAAA over 0x5555 into word 10 at
+20 ns and one read of it at 120 ns, at 10 MHz. It holds gl_power, the sequencer's gate netlist,
+gl_predecode with rows 2, 6, 10 and 14 of gl_rows (the rows that load read_a2, write_a2 and fb_a2),
+the 16 cells of word 10 each with its gl_column and gl_sense, the replica column with its column
+and sense, and the DOUT loads of the macro benches. gl_column and gl_sense are their drawn
+extraction. The cells are the gl_bitcell schematic with the wire loads of the drawn array, because
+the flat extracted array costs about five times as much (section 7). Bits 0 to 2 form the slice.
+Each carries 15 idle cells, each reduced to its T1, and 0.3 fF of coupling to its neighbour, so
+that bit 1 reads 1 between two falling bitlines with idle cells that leak it down, and bits 0 and 2
+read 0 against idle cells that hold 1. The run starts from the operating point with isolation
+held, as the macro benches do, and its step grid follows each clock edge.
+
+The table gives each margin and how it is measured. A wordline rises or has fallen at 10% of
+vdda. Sequencer outputs are taken at half of vddp, W and WB at half of vdda, and the wordline's
+"still high" and "half" levels at 90% and 50% of its high level in that cycle. A margin is minus
+the length of its cycle where its first event never comes, and also where wd_en never falls,
+precharge never returns or latch_en never rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Measured as
+   * - margin_any_pre_off_ns
+     - Wordline rise less precharge off (pre_n rising), the smaller of the write and the read
+   * - margin_any_fb_open_ns
+     - Write wordline rise less the later of W falling and WB rising
+   * - margin_any_fb_close_ns
+     - Write wordline leaving 90% of its level less the later of W rising and WB falling
+   * - margin_any_wd_release_ns
+     - wd_en falling less the write wordline's fall
+   * - margin_any_pre_on_ns
+     - Precharge on (pre_n falling) less the wordline's fall, the smaller of the two cycles
+   * - margin_write0_pulse_ns, margin_write1_pulse_ns
+     - Write wordline at half its level, falling, less the flip of qf of the slowest cell written
+       to that value
+   * - margin_write1_level_mv
+     - Highest q of the cell written to 1 before W starts to rise, less the INV1 trip
+   * - margin_write0_level_mv
+     - INV1 trip less the lowest q of the cells written to 0 in the same window
+   * - margin_read1_bitline_mv
+     - Lowest level of bit 1's bitline from the wordline's rise to precharge on, less the sense
+       trip
+   * - margin_read0_sense_ns
+     - latch_en rising less the later sn rise of bits 0 and 2
+   * - margin_read0_latch_ns
+     - Precharge on less latch_en falling
+
+The model adds its own margin_read0_le_ns from the access parameters. The table below gives the
+margins, the model's bit errors and the access at 0.7 V, from one `signoff sim` run of the bench at
+each corner with `--at vlp=0.7`. signoff labels these figures schematic, because the slice's cells,
+rows, sequencer and power block are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - margin_any_pre_off_ns
+     - 3.09
+     - 5.27
+     - 2.07
+     - 3.41
+     - 2.59
+   * - margin_any_fb_open_ns
+     - 1.85
+     - 2.65
+     - 1.30
+     - 1.67
+     - 1.78
+   * - margin_any_fb_close_ns
+     - 1.67
+     - 2.62
+     - 1.15
+     - 1.94
+     - 1.43
+   * - margin_any_wd_release_ns
+     - 5.50
+     - 9.14
+     - 3.76
+     - 5.51
+     - 5.47
+   * - margin_any_pre_on_ns
+     - 5.84
+     - 9.83
+     - 3.87
+     - 5.78
+     - 5.75
+   * - margin_write0_pulse_ns
+     - 49.17
+     - 48.50
+     - 49.43
+     - 48.97
+     - 49.37
+   * - margin_write1_pulse_ns
+     - 49.06
+     - 47.83
+     - 49.35
+     - 48.53
+     - 49.28
+   * - margin_write0_level_mv
+     - 319
+     - 308
+     - 326
+     - 363
+     - 276
+   * - margin_write1_level_mv
+     - 382
+     - 391
+     - 374
+     - 339
+     - 424
+   * - margin_read1_bitline_mv
+     - 298
+     - 291
+     - 273
+     - 260
+     - 320
+   * - margin_read0_sense_ns
+     - 2.03
+     - 3.78
+     - 1.13
+     - 2.51
+     - 1.66
+   * - margin_read0_latch_ns
+     - 1.87
+     - 3.61
+     - 1.07
+     - 1.88
+     - 1.82
+   * - INV1 trip, V
+     - 0.318
+     - 0.307
+     - 0.325
+     - 0.363
+     - 0.276
+   * - Sense trip, V
+     - 0.394
+     - 0.397
+     - 0.407
+     - 0.433
+     - 0.363
+   * - margin_read0_le_ns (model)
+     - 1.71
+     - 3.18
+     - 0.96
+     - 2.00
+     - 1.39
+   * - Bit errors (model)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Access, model
+     - 12.13 ns
+     - 23.35 ns
+     - 6.96 ns
+     - 14.14 ns
+     - 9.94 ns
+   * - Access, one transistor read
+     - 12.34 ns
+     - 23.97 ns
+     - 6.92 ns
+     - 14.28 ns
+     - 10.12 ns
+   * - access_error_pct
+     - 1.7%
+     - 2.6%
+     - 0.6%
+     - 1.0%
+     - 1.8%
+
+Every block margin is positive at all five corners. The phase edges keep 1.07 ns or more, a
+bitline reading 1 stays 260 mV or more above the sense trip, and a written level clears the INV1
+trip by 276 mV or more. The timing margins are smallest at ff_hot, where the delay cells that set
+them are fastest, the written 1 is lowest at sf_cold and the written 0 at fs_hot, where INV1 trips
+lowest. The model counts 0 bit errors at every corner, as did the transistor runs of the 0.7 V
+pattern in section 3.5, where tt, ss_cold, ff_hot and fs_hot ran all 64 cycles with no bit error
+and sf_cold, which stalled in cycle 42 in the form that CI runs, had no error before the stall and
+none over all 64 cycles with the finer grid. The two agree corner by corner, and no disagreement is
+left to explain. The model's access agrees with the one transistor read within 0.6 to 2.6%. Note
+that the transistor read uses the drawn core and the recorded pattern runs used the schematic, so
+their access times differ (14.28 against 12.94 ns at sf_cold, 23.97 against 22.35 ns at ss_cold).
+The ss_cold and fs_hot columns come from runs made after the clock run gained its shunt options
+(section 2), gshunt alone at fs_hot and both shunts at ss_cold, the others from runs before. By
+hand at fs_hot the shunts moved no edge of the clock run.
+
+A run of the bench costs 302 to 349 CPU seconds at tt, ff_hot and sf_cold with four to six runs
+on the machine, and 449 s at fs_hot and 499 s at ss_cold with six to eight. The slice takes 63 to
+86 s of it (about 1,700 iterations of operating point and 3,400 to 3,700 of transient), the trip
+sweep under 1 s, the model bench's block runs 85 to 150 s and the transistor read 153 to 260 s.
+At ss_cold this is over the 7 CPU-minutes of the bench's row in the run budget (section 3.4). The
+transistor read spends about 1,100 iterations in its operating point and most of the rest in the
+step grid after its two clock edges, which is where it can be made cheaper.
+
+At each corner the wordline of the accessed row rises 40 to 60 mV above its rail for about 1 ns as
+its pull-up turns off (1.12 V against VWWL 1.08 V after the write and 0.75 V against vdda 0.70 V
+after the read at ss_cold), so the levels above are taken from the median of its high stretch.
 
 4. Periphery first cuts
 =======================
@@ -2297,3 +2533,148 @@ CPU-minutes against 210.1, with its longest run at 2,719 s against 2,655 s, and 
 against 23.9. The CI of commit 859af7c, with the same netlists but for hold_fast's TMAX, took
 436.4 CPU-minutes and 3,449 s, with pattern_lp at 240.9, so the machine moves the cost of the same
 work by about 10% from one CI to the next, more than the drawn core adds.
+
+12. Real-number model
+=====================
+
+The model, gl_macro_model in model/gl_macro_model.sv, is real-number SystemVerilog run in Icarus
+(iverilog -g2012). It holds the 16 words as bits and times each read from parameters that
+the model bench measures on the blocks at the corner of the run. Accesses take effect at the rising
+edge of CLK with EN high. SLEEP high holds DOUT low and keeps the words, and DOUT stays low after
+wake until the first read. Retention itself is not modelled.
+
+12.1 Equations
+--------------
+
+A read is timed from the CLK pin in the steps below. Capacitance in fF times voltage in V over
+current in uA gives time in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Equation
+   * - Selected wordline at vdd/2
+     - t_wl = t_clk_gclk + t_gclk_wlr + t_wlr_wl
+   * - Data bitline at the sense trip
+     - t_bl = c_bl (vdd - v_trip) / i_cell
+   * - Replica bitline at the sense trip
+     - t_rbl = c_rbl (vdd - v_trip) / i_rep
+   * - Latch enable
+     - t_le = t_wl + t_rbl + t_sense + t_rep_le
+   * - DOUT of a toggling bit
+     - t_access = t_le + t_le_q + t_q_dout
+
+Each read current is the effective value over the fall from vdd to v_trip, (vdd - v_trip) divided
+by the integral of dV / I(V), so that the bitline equations give the fall time of the measured I(V)
+exactly. A stored 0 is read correctly only while margin_read0_le_ns = t_le - (t_wl + t_bl + t_sense)
+is at least 0. Further margins can be passed to the model as margin_<group>_<what>_<unit>, with the
+group read0, read1, write0, write1 or any. A write of v to a bit takes effect only if every
+margin_write<v> and margin_any is at least 0, and a read of a stored s returns its complement unless
+every margin_read<s> and margin_any is at least 0. The model prints every margin it holds.
+
+12.2 Block runs
+---------------
+
+The model bench (python3 -m gislatch.model_bench) measures the parameters in four ngspice runs at
+the corner and supply of the run, through the corner's header and netlist, so gl_array, gl_column
+and gl_sense are their extractions. The table lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - model_sense, DC
+     - Replica gl_column and gl_sense, rep into the sequencer's AND gate, bitline swept from vdd
+     - v_trip_v
+   * - model_core
+     - gl_rows into the extracted gl_array, gl_column and gl_sense on all 17 bitlines, q into
+       gl_dout, every bitline forced through 50 ohm down the same ramp with the wordline low and
+       then high
+     - t_wlr_wl_ns, c_bl_ff, c_rbl_ff, i_cell_ua, i_rep_ua
+   * - model_sense, transient
+     - As the DC run, bitline ramped at i_rep / c_rbl
+     - t_sense_ns
+   * - model_clock
+     - gl_power, gl_input and gl_sequencer loaded by gl_rows, 16 gl_column and 16 gl_sense, a read
+       of word 10, rep from a bench buffer, DOUT into an inverter and 10 fF
+     - t_clk_gclk_ns, t_gclk_wlr_ns, t_rep_le_ns, t_le_q_ns, t_q_dout_ns
+
+The capacitive current is the same on both ramps of model_core, so the difference of the source
+currents at equal bitline level is the read current, and the charge of the first ramp gives the
+load. Bitlines that fall together share no coupling this way, as in a read of 0. The data column
+with the largest c_bl / i_cell sets the data bitline figures. The bitlines of model_clock carry no
+cells, so every bit reads 1 and q rises, which is the edge that the transistor read times.
+
+12.3 Agreement
+--------------
+
+The transistor read, benches/model_read.sp, writes 0x5555 into word 10 of gl_macro with the
+extracted core, starting from the operating point, and reads it back. Its access runs from CLK to the
+last DOUT crossing of vdd/2 among the bits that rise, measured by gislatch.readout. The table gives
+the figures at 1.08 V (schematic of gl_rows, gl_power, gl_sequencer and gl_input, extracted core)
+with the CPU time of each whole bench, from `signoff sim signoff/gislatch.toml model --corner C` at
+each corner, before the clock run's shunt option of section 12.5 was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+     - margin_read0_le_ns
+     - CPU
+   * - tt
+     - 2.926 ns
+     - 3.072 ns
+     - 4.76%
+     - 0.429 ns
+     - 279 s
+   * - ss_cold
+     - 3.722 ns
+     - 3.931 ns
+     - 5.31%
+     - 0.538 ns
+     - 253 s
+   * - ff_hot
+     - 2.396 ns
+     - 2.479 ns
+     - 3.36%
+     - 0.355 ns
+     - 257 s
+   * - sf_cold
+     - 2.933 ns
+     - 3.092 ns
+     - 5.15%
+     - 0.432 ns
+     - 247 s
+   * - fs_hot
+     - 3.002 ns
+     - 3.139 ns
+     - 4.37%
+     - 0.442 ns
+     - 237 s
+
+The model is 3 to 6% fast at every corner. It times the bitline fall from the wordline at vdd/2,
+while the cell current still grows as the wordline rises, and the replica edge of the clock run
+comes from a bench buffer. About two thirds of the CPU time is the transistor read, and about half
+of that is its operating point, which ngspice reaches only by gmin stepping.
+
+In low-power mode the same block runs at 0.76 V and ss_cold gave a model access of 14.63 ns against
+14.98 ns for one read of a preloaded word on transistors (benches/model_read_lp.sp), which took
+256 s of CPU, 179 s of it in the operating point. These two runs were made by hand and are not part
+of the model row.
+
+12.4 Planted fault
+------------------
+
+The planted fault that moves the model is a slip in one of its own block runs. tests/faults/
+model_dout_load.patch enters the DOUT loads of model_clock as 1 pF in place of the 10 fF of the
+macro benches, a unit slip that leaves every deck valid. The model then takes the output delay of a
+pad load, while the transistor read keeps the real one, so only model_agreement can see it. In a
+copy of the tree at ss_cold t_q_dout_ns became 7.81 ns, the model access 11.29 ns with 24 bits read
+late, and model_agreement failed at 187%. A fault reruns its row at every corner, which costs
+about 5 x 4.5 CPU-minutes.

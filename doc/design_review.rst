@@ -303,7 +303,9 @@ target whose results are recorded. The table gives the findings of that review.
      - medium
      - 50 CPU-minutes are set aside for faults. That fault is aimed at model_agreement, the other
        faults at short benches and the layout fault at the drawn core.
-     - Not run yet. No fault is built (signoff/pending, fault-*).
+     - The [[fault]] tests/faults/model_dout_load.patch, which fails model_agreement (187% at
+       ss_cold in a copy of the tree by hand), rerun at every corner in CI. The circuit and
+       logic faults are not built yet (signoff/pending, fault-*).
    * - M4
      - model_agreement compares the model with the transistors only in fast mode at 1.08 V. At
        0.7 V the read rests on the keeper, the low-power replica load and a sense trip near
@@ -311,8 +313,9 @@ target whose results are recorded. The table gives the findings of that review.
      - medium
      - model_pattern also reads one word on transistors at 0.7 V at the same corner and prints the
        model's access error, which a project row holds within 15% at every corner.
-     - Not run yet. The model is not built (signoff/pending, model). The transistor pattern at
-       0.7 V (make pattern-0v7) is recorded in the design notes (section 3.5) for comparison.
+     - The project row model_pattern_access at every corner in CI. By hand the model agreed
+       within 0.6 to 2.6% (design notes, section 3.6). The transistor pattern at 0.7 V (make
+       pattern-0v7) is recorded in section 3.5 for comparison.
    * - M5
      - With one nominal figure a block and corner, every column fails together or none does,
        while at 0.7 V bits fail through races and blocks that stop working.
@@ -321,8 +324,9 @@ target whose results are recorded. The table gives the findings of that review.
        and wordline driver, a cell write with those edges, a three-column slice reading 0 and 1,
        the replica column and its sense). A bit is wrong where any of its margins is negative,
        and every margin is printed.
-     - Not run yet (model). make pattern-0v7 gives the transistor figures beside which the
-       margins will be read.
+     - model_pattern at every corner in CI, which prints every margin. By hand every margin was
+       positive at all five corners and the model counted 0 bit errors, as the transistor runs of
+       make pattern-0v7 did (design notes, sections 3.5 and 3.6).
 
 6. Findings of the corner closure
 =================================

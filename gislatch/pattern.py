@@ -182,5 +182,18 @@ def hold_lp():
                     fine_ns=0.5, fine_for_ns=4.0, change_after_ns=HOLD_NS)
 
 
+def model_read():
+    # one write and one read of half ones, so that DOUT rises on every other bit
+    cycles = [Cycle("write", 10, CHECKER), Cycle("read", 10)]
+    return Sequence("model_read", 10.0, cycles, first_edge_ns=10.0, tmax_ns=0.1)
+
+
+def model_read_lp():
+    # the word is preloaded, so the run is a single read cycle
+    return Sequence("model_read_lp", 100.0, [Cycle("read", 10)], first_edge_ns=60.0,
+                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0,
+                    fine_ns=0.5, fine_for_ns=4.0, notes={"stored": {10: CHECKER}})
+
+
 SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep(),
-                                 hold_fast(), hold_lp())}
+                                 hold_fast(), hold_lp(), model_read(), model_read_lp())}

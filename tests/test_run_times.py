@@ -69,11 +69,12 @@ def test_command_bench_decks_count(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "command.log").write_text("model_access_ns = 4.0\n")
     (run / "model_core.log").write_text(FINISHED.format(seconds=30.0, iterations=900, points=300))
-    (run / "model_read.log").write_text(FINISHED.format(seconds=90.0, iterations=4000,
-                                                        points=900))
+    (run / "blocks").mkdir()
+    (run / "blocks" / "model_read.log").write_text(FINISHED.format(seconds=90.0, iterations=4000,
+                                                                   points=900))
     assert run_times.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "spec/model/ss_cold/model_read" in out
+    assert "spec/model/ss_cold/blocks/model_read" in out
     model = next(line for line in out.splitlines() if line.startswith("model "))
     assert model.split()[1:4] == ["2", "2.0", "90.0"]
 

@@ -30,10 +30,10 @@ def read_log(path):
 
 
 def command_logs(folder):
-    """ngspice logs that a command bench wrote beside its command.log, one a deck."""
+    """ngspice logs that a command bench wrote in its run folder, one a deck."""
     logs = []
     for command in Path(folder).rglob("command.log"):
-        logs += [log for log in command.parent.glob("*.log")
+        logs += [log for log in command.parent.rglob("*.log")
                  if log.name not in ("command.log", "post.log")]
     return logs
 

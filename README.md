@@ -57,6 +57,16 @@ data columns 7 and 8. Design notes section 11 gives the floorplan and the extrac
 
 ![Drawn array](doc/gl_array.png)
 
+## Model
+
+model/gl_macro_model.sv is a real-number SystemVerilog model with gl_macro's logic pins, run in
+Icarus Verilog. It times each read from the wordline delay, the bitline falling at the cell's read
+current into the bitline capacitance, the replica and sense trips, and the latch and output delay,
+and it decides from margins (phase edges, written levels, the bitline reading 1, the latch enable
+against the slowest data bitline) whether a bit is written or read wrong. Its parameters come from
+block runs that the model and model_pattern benches make at the corner being judged (design notes,
+sections 12 and 3.6).
+
 ## Results
 
 The figures below come from the clean-clone CI of commit 07f36e9 unless the row says otherwise.
@@ -64,11 +74,11 @@ Rows marked "extracted core" simulate the flat extraction of the drawn array, co
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
 netlists with the kit's estimated junctions). Because part of such a netlist is schematic, signoff
 labels these figures "met on the schematic" in its table and in spec/values.csv. Rows marked
-"schematic" use no drawn cell. The 0.7 V
-pattern is a record made outside CI by `make pattern-0v7` on the schematic (design notes, section
-3.5). In CI its stretch row reads the real-number model, which is not built yet. Every open row is
-listed in signoff/pending, and the design notes give the cost of each run and the settings behind
-it.
+"schematic" use no drawn cell. Rows marked "model" come from the real-number model, whose
+parameters are taken from block runs at the same corner. The 0.7 V pattern on transistors is a
+record made outside CI by `make pattern-0v7` on the schematic (design notes, section 3.5), and in CI
+its stretch row reads the model. Every open row is listed in signoff/pending, and the design notes
+give the cost of each run and the settings behind it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
@@ -94,11 +104,14 @@ it.
 | DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | extracted core |
 | SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | extracted core |
 | Highest unselected wordline at power-up, either rail order and mode | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
+| Model against one transistor read, access at 1.08 V (by hand, design notes 12.3) | model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 4.76, 5.31, 3.36, 5.15, 4.37% | at most 15% | model against extracted core |
+| Checkerboard then inverse at 0.7 V, low-power mode (stretch, by hand, design notes 3.6) | model_pattern | every corner | 0 bit errors | 0 | model from block runs at 0.7 V |
+| Model against one transistor read, access at 0.7 V (by hand, design notes 3.6) | model_pattern | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.7, 2.6, 0.6, 1.0, 1.8% | at most 15% | model against extracted core |
 
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice, Yosys, Magic and the IHP SG13G2 kit under $PDK_ROOT (KLayout only for `make layout-png`). Its last line is the verdict, and only
+ngspice, Yosys, Magic, Icarus Verilog (the real-number model) and the IHP SG13G2 kit under $PDK_ROOT (KLayout only for `make layout-png`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The first make target that needs Python makes a virtual environment in
 build/venv from requirements.txt, so a fresh clone needs no other set-up.
 
@@ -108,8 +121,9 @@ the macro's pattern at the typical corner:
     make test
     make pattern
 
-Three records are too long for CI and are made by hand, and their results are kept in the design
-notes. `make pattern-0v7` runs the low-power pattern at 0.7 V on transistors at the five corners
+Four records are too long for CI and are made by hand, and their results are kept in the design
+notes. `make march` runs March C- over all 16 words through the real-number model in both modes
+at the five corners, from block runs at each corner (tools/records.toml), `make pattern-0v7` runs the low-power pattern at 0.7 V on transistors at the five corners
 (five runs side by side, 34 to 48 minutes each), `make sleep-ones` the sleep current with all ones
 stored, and `make crossings` the block benches at the crossings of the supply, temperature and
 passive ranges (tools/crossings.toml, outside signoff/ so that CI does not run it).
