@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # model_pattern.py    0.7 V pattern from block margins
 # -----------------------------------------------------------------------------
-import os
 import re
 import resource
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from gislatch.model import run_model
-from gislatch.model_bench import access_parameters, transistor_read
+from gislatch.model_bench import access_parameters, agreement, environment, transistor_read
 from gislatch.readout import crossings, read_waves
 from gislatch.sweep import SweepError, read_sweep, require_span, run_dir
 
@@ -42,13 +41,6 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "error on line", "syn
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SweepError(f"{name} is not set")
-    return value
-
 
 def fill_deck(deck, folder):
     header = Path(environment("SIGNOFF_HEADER"))
@@ -260,12 +252,6 @@ def slice_margins(waves, trip_inv1, trip_sense):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-
-def agreement(model_ns, transistor_ns):
-    if not (np.isfinite(model_ns) and np.isfinite(transistor_ns)) or transistor_ns <= 0:
-        raise SweepError(f"no access to compare ({model_ns} against {transistor_ns} ns)")
-    return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
-
 
 def main(argv):
     if argv:
