@@ -2616,7 +2616,7 @@ extracted core, starting from the operating point, and reads it back. Its access
 last DOUT crossing of vdd/2 among the bits that rise, measured by gislatch.readout. The table gives
 the figures at 1.08 V (schematic of gl_rows, gl_power, gl_sequencer and gl_input, extracted core)
 with the CPU time of each whole bench, from `signoff sim signoff/gislatch.toml model --corner C` at
-each corner, before the clock run's shunt option of section 12.5 was added.
+each corner, before the clock run gained its shunt options (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -2678,3 +2678,65 @@ pad load, while the transistor read keeps the real one, so only model_agreement 
 copy of the tree at ss_cold t_q_dout_ns became 7.81 ns, the model access 11.29 ns with 24 bits read
 late, and model_agreement failed at 187%. A fault reruns its row at every corner, which costs
 about 5 x 4.5 CPU-minutes.
+
+12.5 March C- record
+--------------------
+
+`make march` runs March C- over all 16 words through the model (up w0, up r0 w1, up r1 w0,
+down r0 w1, down r1 w0, up r0, 80 reads) in fast mode at the corner's vdd and in low-power mode at
+the corner's vlp, from block runs at each corner (tools/records.toml, kept out of CI). Fast mode
+takes the access parameters of the model bench and judges the model's own latch-enable margin
+alone, because the slice and write margins are measured in low-power mode only. Low-power mode adds
+the margins of the model_pattern decks at vlp. The table gives the run on commit 13faf69 (model,
+from schematic periphery and extracted core blocks). No failure was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, errors
+     - Fast, access
+     - Fast, margin_read0_le_ns
+     - Low-power, errors
+     - Low-power, access
+     - Low-power, margin_read0_le_ns
+   * - tt
+     - 0
+     - 2.348 ns
+     - 0.343
+     - 0
+     - 7.208 ns
+     - 1.004
+   * - ss_cold
+     - 0
+     - 3.721 ns
+     - 0.538
+     - 0
+     - 14.626 ns
+     - 2.003
+   * - ff_hot
+     - 0
+     - 1.745 ns
+     - 0.257
+     - 0
+     - 4.241 ns
+     - 0.586
+   * - sf_cold
+     - 0
+     - 2.933 ns
+     - 0.432
+     - 0
+     - 9.701 ns
+     - 1.374
+   * - fs_hot
+     - 0
+     - 3.002 ns
+     - 0.442
+     - 0
+     - 7.563 ns
+     - 1.066
+
+The fast-mode access at tt (2.348 ns) is at 1.2 V, the corner's own supply, where the model bench's
+row runs at 1.08 V (2.926 ns). Every low-power block margin of the March run was positive at every
+corner, as in section 3.6. The five corners ran side by side in about 10 minutes.
+
