@@ -86,3 +86,18 @@ def test_unfinished_command_deck_fails(tmp_path, capsys):
     (run / "model_read.log").write_text("Circuit: gislatch\n")
     assert run_times.main([str(tmp_path)]) == 1
     assert "model_read.log" in capsys.readouterr().err
+
+
+def test_fault_runs_count_and_its_own_log_does_not(tmp_path, capsys):
+    fault = tmp_path / "faults" / "model_dout_load"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff 1.6c: gislatch\nFAIL  spec\n")
+    run = fault / "run" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("access_error_pct = 190\n")
+    (run / "model_clock.log").write_text(FINISHED.format(seconds=40.0, iterations=900, points=300))
+    write_run(tmp_path, "access", "tt", FINISHED.format(seconds=60.0, iterations=3000, points=600))
+    assert run_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "faults/model_dout_load/run/spec/model/tt/model_clock" in out
+    assert "total of 2 runs" in out

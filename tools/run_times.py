@@ -29,17 +29,28 @@ def read_log(path):
             int(points[-1]) if points else None)
 
 
+def in_spec(path, folder):
+    """True for a run folder of a bench, which signoff keeps under spec/.
+
+    A fault's folder also holds signoff's own run.log, which is no ngspice log.
+    """
+    return "spec" in path.relative_to(folder).parts[:-1]
+
+
 def command_logs(folder):
     """ngspice logs that a command bench wrote in its run folder, one a deck."""
     logs = []
     for command in Path(folder).rglob("command.log"):
-        logs += [log for log in command.parent.rglob("*.log")
-                 if log.name not in ("command.log", "post.log")]
+        if in_spec(command, folder):
+            logs += [log for log in command.parent.rglob("*.log")
+                     if log.name not in ("command.log", "post.log")]
     return logs
 
 
 def collect(folder):
-    logs = sorted(list(Path(folder).rglob("run.log")) + command_logs(folder))
+    folder = Path(folder)
+    runs = [log for log in folder.rglob("run.log") if in_spec(log, folder)]
+    logs = sorted(runs + command_logs(folder))
     if not logs:
         raise TimesError(f"no ngspice run.log under {folder}")
     rows, missing = [], []
