@@ -535,8 +535,12 @@ by 8, and the longest run is checked against the whole. With every part of the s
 the budget is about 680 CPU-minutes, so CI would take about 20 + 680 / 8 = 105 minutes. A bench
 over its row is made cheaper, and its row is never weakened.
 
-The table sets each bench's CPU minutes in the clean-clone CI of commit f758a51 (schematic, empty
-HOME, eight workers on 8 cores and nothing else on the machine) beside its row of the budget.
+The table sets each bench's CPU minutes beside its row of the budget in three clean-clone CIs
+(empty HOME, eight workers on 8 cores and nothing else on the machine). The CI of commit f758a51
+ran on the schematic at about 27 ms a Newton iteration. The CI of commit c4c1658 ran the drawn core
+at about 42 ms an iteration, the slow rate that every bench is held to, and only its total and
+pattern_lp were kept. The CI of commit 76b2e26 ran the drawn core and the model benches at 38 ms
+an iteration (pattern_lp, 87,648 to 95,348 iterations a run).
 
 .. list-table::
    :header-rows: 1
@@ -544,83 +548,126 @@ HOME, eight workers on 8 cores and nothing else on the machine) beside its row o
    * - Bench
      - Runs
      - Budget, CPU-minutes
-     - CI, CPU-minutes
-     - Longest run in CI
+     - CI of f758a51
+     - CI of c4c1658
+     - CI of 76b2e26
+     - Longest run, 76b2e26
    * - pattern_fast
      - 1
      - 38
      - 25.4
-     - 1,527 s
+     - not kept
+     - 28.8
+     - 1,731 s
    * - pattern_lp, 0.76 to 0.84 V
      - 5
      - 220
      - 217.1
-     - 2,722 s
+     - 312
+     - 290.8
+     - 3,680 s
    * - access
-     - 10 (5 from the next CI)
+     - 5
      - 35
-     - 48.5
-     - 316 s
+     - 48.5 (10 runs)
+     - not kept
+     - 29.6
+     - 364 s
    * - wake
      - 5
      - 50
      - 34.2
-     - 444 s
+     - not kept
+     - 40.6
+     - 517 s
    * - power and sleep (sleep_ones runs outside CI)
      - 2
      - 14
      - 9.6
-     - 546 s
+     - not kept
+     - 12.8
+     - 723 s
    * - snm, write_margin, write_fast, well_switch
      - 482
      - 20
      - 2.3
-     - 9 s
+     - not kept
+     - 2.7
+     - 15 s
    * - Read path under mismatch (read_path)
      - 160
      - 50
      - 21.3
-     - 11 s
+     - not kept
+     - 37.0
+     - 19 s
    * - Hold at the CLK pin (hold_fast, hold_lp)
      - 4
      - 25
      - 25.0
-     - 500 s
+     - not kept
+     - 40.8
+     - 748 s
    * - Wake-timing variants, one corner (sleep_timing)
      - 5
      - 35
      - 26.1
-     - 318 s
+     - not kept
+     - 39.7
+     - 496 s
    * - Power-up, either rail order (powerup)
      - 8
      - not in the budget
      - 11.2
-     - 86 s
-   * - model
-     - 5
+     - not kept
+     - 19.7
+     - 157 s
+   * - model, block runs and one transistor read
+     - 5 (20 ngspice runs)
      - 40
      - not built
-     -
-   * - model_pattern
-     - 5
+     - not built
+     - 30.6
+     - 254 s
+   * - model_pattern, block runs at 0.7 V and one transistor read
+     - 5 (30 ngspice runs)
      - 35
      - not built
-     -
+     - not built
+     - 38.6
+     - 313 s
    * - Extracted core, added load on every macro run
      -
      - 70
-     - 0.1 (07f36e9) to 41.5 (859af7c)
+     - schematic
+     - in the rows above
+     - in the rows above
      -
-   * - Planted faults
-     -
+   * - Planted faults (model_dout_load, model rerun at five corners)
+     - 5 (20 ngspice runs)
      - 50
      - not built
-     -
+     - not built
+     - 27.6
+     - 235 s
    * - Total
-     - 682 in CI
+     -
      - about 680
      - 420.7
+     - 574
+     - 639.4 in 747 runs
      -
+
+In the CI of commit 76b2e26 the model bench took 30.6 CPU-minutes, 6.1 a corner, and the fault's
+reruns 27.6, both within their rows at the slow rate. model_pattern took 38.6, 7.7 a corner, over
+its 35 by 10% at this rate and by about 20% at the slow rate, so it stands in signoff/pending as
+model-pattern-cost (section 3.6). The CI took 5,188 s of wall time, within the 120-minute limit,
+and would take about 95 minutes at the slow rate. Its longest run, pattern_lp at ss_cold, took
+3,680 s. Against the CI of commit f758a51 most benches grew by about the ratio of the iteration
+rates (38 against 27 ms, 1.4), and read_path and powerup by somewhat more (1.7 and 1.8), which was
+not separated. Hold at the CLK pin took 40.8 CPU-minutes against its row of 25, and pattern_lp
+290.8 against 220, so both are over their rows at this rate. pattern_lp stands in signoff/pending as
+runtime-30min and the hold benches as hold-cost.
 
 pattern_lp is within its row, 217.1 CPU-minutes against 220, against 240.6 in the CI of commit
 a2b72e8. Its iteration counts are about 1% higher (96,465 against 95,493 at ss_cold), from gl_input
@@ -2658,7 +2705,9 @@ each corner, before the clock run gained its shunt options (section 2).
      - 0.442 ns
      - 237 s
 
-The model is 3 to 6% fast at every corner. It times the bitline fall from the wordline at vdd/2,
+The clean-clone CI of commit 76b2e26 gave the same figures but at ss_cold, where the model's
+access moved from 3.722 to 3.721 ns once the clock run carried its shunts, and the error from 5.31
+to 5.34%. The model is 3 to 6% fast at every corner. It times the bitline fall from the wordline at vdd/2,
 while the cell current still grows as the wordline rises, and the replica edge of the clock run
 comes from a bench buffer. About two thirds of the CPU time is the transistor read, and about half
 of that is its operating point, which ngspice reaches only by gmin stepping.
@@ -2676,8 +2725,8 @@ model_dout_load.patch enters the DOUT loads of model_clock as 1 pF in place of t
 macro benches, a unit slip that leaves every deck valid. The model then takes the output delay of a
 pad load, while the transistor read keeps the real one, so only model_agreement can see it. In a
 copy of the tree at ss_cold t_q_dout_ns became 7.81 ns, the model access 11.29 ns with 24 bits read
-late, and model_agreement failed at 187%. A fault reruns its row at every corner, which costs
-about 5 x 4.5 CPU-minutes.
+late, and model_agreement failed at 187%. In the clean-clone CI of commit 76b2e26 the fault failed
+model_agreement at all five corners, by 165 to 211%, and its reruns took 27.6 CPU-minutes.
 
 12.5 March C- record
 --------------------

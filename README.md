@@ -69,7 +69,8 @@ sections 12 and 3.6).
 
 ## Results
 
-The figures below come from the clean-clone CI of commit 07f36e9 unless the row says otherwise.
+The figures below come from the clean-clone CI of commit 76b2e26 unless the row says otherwise. It
+gave every macro figure of the earlier CI of commit 07f36e9 unchanged.
 Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
 netlists with the kit's estimated junctions). Because part of such a netlist is schematic, signoff
@@ -82,7 +83,7 @@ give the cost of each run and the settings behind it.
 
 | Row | Bench | Corner | Figure | Limit | Source |
 |---|---|---|---|---|---|
-| Read SNM of the drawn bitcell, 0.76 V, mean minus 3 sigma, 40 samples | snm (gislatch_core) | tt, ss_cold, ff_hot, sf_cold, fs_hot | 102.40, 97.86, 100.29, 122.29, 80.66 mV | at least 80 mV | extracted bitcell |
+| Read SNM of the drawn bitcell, 0.76 V, mean minus 3 sigma, 40 samples | snm (gislatch_core) | tt, ss_cold, ff_hot, sf_cold, fs_hot | 102.40, 97.86, 100.29, 122.29, 80.66 mV (fs_hot 83.78 mV with 200 samples, by hand) | at least 80 mV | extracted bitcell |
 | Read SNM, 0.76 V, mean minus 3 sigma, 40 samples | snm | fs_hot (worst) | 93.6 mV | at least 80 mV | schematic |
 | Write margin writing 0, 0.76 V, mean minus 3 sigma | write_margin | fs_hot (worst) | 265 mV | at least 200 mV | schematic |
 | Write margin writing 1, 0.76 V, mean minus 3 sigma | write_margin | sf_cold (worst) | 330 mV | at least 200 mV | schematic |
@@ -104,9 +105,9 @@ give the cost of each run and the settings behind it.
 | DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | extracted core |
 | SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | extracted core |
 | Highest unselected wordline at power-up, either rail order and mode | powerup | ss_cold, ff_hot | 40.98 to 77.37 mV | at most 100 mV | schematic |
-| Model against one transistor read, access at 1.08 V (by hand, design notes 12.3) | model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 4.76, 5.31, 3.36, 5.15, 4.37% | at most 15% | model against extracted core |
-| Checkerboard then inverse at 0.7 V, low-power mode (stretch, by hand, design notes 3.6) | model_pattern | every corner | 0 bit errors | 0 | model from block runs at 0.7 V |
-| Model against one transistor read, access at 0.7 V (by hand, design notes 3.6) | model_pattern | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.7, 2.6, 0.6, 1.0, 1.8% | at most 15% | model against extracted core |
+| Model against one transistor read, access at 1.08 V (design notes 12.3) | model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 4.76, 5.34, 3.36, 5.15, 4.37% | at most 15% | model against extracted core |
+| Checkerboard then inverse at 0.7 V, low-power mode (stretch, design notes 3.6) | model_pattern | every corner | 0 bit errors | 0 | model from block runs at 0.7 V |
+| Model against one transistor read, access at 0.7 V (design notes 3.6) | model_pattern | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.7, 2.6, 0.6, 1.0, 1.8% | at most 15% | model against extracted core |
 
 ## Use
 
