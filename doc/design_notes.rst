@@ -667,7 +667,11 @@ and would take about 95 minutes at the slow rate. Its longest run, pattern_lp at
 rates (38 against 27 ms, 1.4), and read_path and powerup by somewhat more (1.7 and 1.8), which was
 not separated. Hold at the CLK pin took 40.8 CPU-minutes against its row of 25, and pattern_lp
 290.8 against 220, so both are over their rows at this rate. pattern_lp stands in signoff/pending as
-runtime-30min and the hold benches as hold-cost.
+runtime-30min and the hold benches as hold-cost. That CI ended with SIGNOFF OPEN, every failure on the
+pending list, but its last step failed. tools/run_times.py took the fault's own sign-off log,
+build/signoff/gislatch/faults/model_dout_load/run.log, for an ngspice log without its run time. It
+now reads only run folders under spec/, the fault's reruns included, and on the same folder it gave
+the times of all 747 runs.
 
 pattern_lp is within its row, 217.1 CPU-minutes against 220, against 240.6 in the CI of commit
 a2b72e8. Its iteration counts are about 1% higher (96,465 against 95,493 at ss_cold), from gl_input
