@@ -17,7 +17,7 @@ GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_macro.sp cell
              benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp \
              benches/model_read.sp benches/model_read_lp.sp
 
-.PHONY: all venv netlists sequencer layout layout-png check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings pending clean
+.PHONY: all venv netlists sequencer layout layout-png datasheet-plots check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -56,6 +56,22 @@ layout:
 layout-png: layout
 	klayout -b -r tools/layout_png.py -rd gds=build/layout/gl_array.gds -rd png=doc/gl_array.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# datasheet plots from one run of each bench, snm and write_margin at their rows' 0.76 V
+DATASHEET_RUNS := build/datasheet
+
+datasheet-plots: venv layout
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) snm --corner tt --at vdd=0.76 --samples 0 -j 1 \
+	    --out $(DATASHEET_RUNS)/snm || status=1; \
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner tt --at vdd=0.76 --samples 0 -j 1 \
+	    --out $(DATASHEET_RUNS)/write_margin || status=1; \
+	$(SIGNOFF) sim $(CONFIG) access --corner tt --samples 0 -j 1 \
+	    --out $(DATASHEET_RUNS)/access || status=1; \
+	$(SIGNOFF) sim $(CONFIG) sleep --corner ff_hot --samples 0 -j 1 \
+	    --out $(DATASHEET_RUNS)/sleep || status=1; \
+	$(PYTHON) tools/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc || status=1; \
+	exit $$status
 
 # generated files must equal what the sources give
 check-generated: netlists

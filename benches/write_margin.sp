@@ -27,11 +27,11 @@ set wr_precision = 7
 
 * write 0, bitline falls from the supply
 dc vbl $vtop 0 -2m
-wrdata wm_write0.txt v(xcell.qb) v(bl) v(vdd)
+wrdata wm_write0.txt v(xcell.qb) v(xcell.q) v(bl) v(vdd)
 
 * write 1, bitline rises from ground
 dc vbl 0 $vtop 2m
-wrdata wm_write1.txt v(xcell.qb) v(bl) v(vdd)
+wrdata wm_write1.txt v(xcell.qb) v(xcell.q) v(bl) v(vdd)
 
 echo "wm_vdd_v = $vtop"
 rusage all

@@ -702,6 +702,40 @@ commit 07f36e9 this took the whole to 395.0 CPU-minutes and 3,126 s, with patter
 CPU-minutes and its longest run at 2,719 s. The CI of commit 859af7c took 436.4 CPU-minutes and
 3,449 s for the same work, with pattern_lp at 240.9 (section 11.7).
 
+Three attempts were made to bring the hold benches within their row. Each ran at ss_cold and
+ff_hot (`signoff sim signoff/gislatch.toml hold_fast` or `hold_lp --corner ss_cold,ff_hot`,
+extracted core) and is compared with the same runs of the clean-clone CI of commit 164ec3f, which
+took 9,812 and 9,931 iterations for hold_fast and 14,538 and 13,056 for hold_lp, 31.9
+CPU-minutes in all at 38 ms an iteration. The table gives each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Iterations, ss_cold
+     - Iterations, ff_hot
+     - Figures
+   * - 1. hold_fast with gear and TMAX 0.1 ns, in place of trap and 0.05 ns
+     - 8,993
+     - 10,498
+     - 0 bit errors, no saving in all
+   * - 2. hold_lp with a 2 ns step grid after the first 4 ns of each edge, in place of 1 ns
+     - 11,664
+     - 13,212
+     - 0 bit errors, access 15.764 against 15.711 ns at ss_cold, 10% fewer iterations
+   * - 3. hold_fast with gear, TMAX 0.1 ns and reltol 2e-3
+     - 7,829
+     - 8,710
+     - 0 bit errors, 16% fewer iterations, access 4.150 against 4.000 ns at ss_cold
+
+The benches count wrong bits, which every attempt gave alike, so attempts 2 and 3 are now the
+benches. The access time that hold_fast prints moves by 4% at reltol 2e-3 and is judged by no row.
+Together they take the four runs from 47,337 to 41,415 iterations, about 26 CPU-minutes at 38 ms
+and 29 at the slow rate of 42 ms, against the row's 25. The cost lies in the eleven cycles that
+the row asks for (one-cycle EN pulses for a write and a read, back-to-back writes and reads and
+the idle cycles between them), about 800 iterations a fast cycle and 1,100 a low-power one, so
+hold-cost stays in signoff/pending with this best figure.
+
 3.5 The 0.7 V pattern
 ---------------------
 
@@ -1073,6 +1107,19 @@ VWWL-sourced PMOS see that much forward source-well bias, well below junction tu
 well_switch_lp holds. The new switch adds 2.8 nA at ff_hot in sleep (1.32 V on both rails) and 23 nA
 in fast mode with VWWL 0.24 V above VDD, where the VDD-gated pull-up of the level shifter conducts.
 The header bench at ff_hot and fs_hot gave the same figures as before apart from that leakage.
+
+5.1 Planted fault
+-----------------
+
+The planted circuit fault takes the gate of the VDD-side switch xswd from ls_b, the low-power
+output of the mode level shifter, in place of ls_a (tests/faults/well_switch_gate.patch). Both
+nets swing between 0 and VWWL, so the netlist stays valid and every other block works. In
+low-power mode the switch then conducts and fights the VWWL side, and VNW settles between the
+rails. In a copy of the tree the well_switch bench gave a gap of 143 to 293 mV at ss_cold and 147
+to 310 mV at ff_hot across the four low-power rail extremes, so well_switch_lp failed at 293.08
+and 309.81 mV against 50 mV (`signoff sim signoff/gislatch.toml well_switch --corner
+ss_cold,ff_hot`, schematic, 19 CPU-seconds for both runs). The fault is aimed at this bench
+because it costs seconds at each corner.
 
 6. Sleep and wake
 =================
@@ -2793,3 +2840,155 @@ The fast-mode access at tt (2.348 ns) is at 1.2 V, the corner's own supply, wher
 row runs at 1.08 V (2.926 ns). Every low-power block margin of the March run was positive at every
 corner, as in section 3.6. The five corners ran side by side in about 10 minutes.
 
+
+13. Sequencer logic
+===================
+
+13.1 Testbench around the model
+-------------------------------
+
+The sequencer_bench command synthesises rtl/gl_sequencer.sv with rtl/synth.tcl in its run folder
+and runs the gate netlist in Verilator (`--binary --timing`). The netlist sits among behavioural
+models of gl_power (sleep latch, clock gate, iso_n), gl_input and the core, and each sg13g2 cell
+has the rise and fall delay of the kit's typical Liberty (model/sg13g2_cells.sv), with setup and
+hold checks on the flip-flop and the latch. In low-power mode every cell delay is multiplied by
+2.73, the ratio of the gclk to wlr delay of the two modes at tt. The kit's own Verilog cell
+models compile in Verilator, but their specify delays are zero and Verilator drops specify blocks,
+so they are not used.
+
+The testbench powers up from sleep and runs fast mode at 100 MHz, low-power mode at 10 MHz and
+fast mode again. It writes and reads all 16 words back to back, with one-cycle EN pulses, a write
+and a read of the same word in adjacent cycles and idle cycles with ADDR and DIN moving. Each mode
+change follows a cycle with EN low. Sleep is entered and left with CLK stopped low, and every word
+is read back after the wake. The checks are:
+
+- every phase rule of the architecture (precharge off before the wordline, feedback open before
+  the write wordline and closed while it is high, write driver released and precharge started
+  after the wordline has fallen), each ordering by at least 0.2 ns at typical delays;
+- the count of pulses of each phase output in each cycle, none in an idle cycle, and every phase
+  finished and precharge restored before the next edge;
+- the row held while a wordline is high, DIN held while the write driver is on, and the driver
+  given the written data;
+- the output latch opened only in reads and only after the replica trips;
+- DOUT against gl_macro_model on every read, changing only in reads and at most once in a read,
+  and low in sleep and from the wake until the first read;
+- setup and hold of every register.
+
+In `signoff sim signoff/gislatch.toml sequencer_bench --corner tt` the bench made 8,015 checks
+and 75 reads with no failure. The smallest orderings were 0.457 ns fast and 1.248 ns low-power
+(precharge off before the wordline), 0.552 and 1.444 ns (feedback open), 0.585 and 1.414 ns
+(feedback closed), 1.0 and 5.339 ns (write driver released) and 0.783 and 5.557 ns (precharge
+started). The run takes about 28 CPU-seconds, 1.3 s of it simulation and the rest the Verilator
+build.
+
+The bench has limits. It runs typical delays only, so corner margins stay with the transistor
+benches (sequencer_tt, pin_timing, the macro benches). The low-power wordline fall takes the read
+wordline's figure, because no level-shifter delay is characterised at tt and 0.8 V, so removing
+the three extra tail delay cells of low-power mode is not caught here. The model's mode pin is
+tied to fast mode, so in low-power cycles the model serves as the data reference only. VDDP is not
+collapsed in sleep, and the sequencer is held in reset by iso_n instead. By the Liberty delays
+precharge starts only about 0.08 ns after the write driver is released (a21o and buf_4 against
+or4 and buf_8). The bench checks only that the two never overlap.
+
+RTL mutants tried by hand outside the committed tests were all caught: le without the read
+gating (301 failures), le without the replica (150) and the feedback taken from the undelayed
+clock (38).
+
+13.2 Reset test
+---------------
+
+The sequencer_reset command runs the same gate netlist in Icarus with the kit's Verilog cell
+models (zero delay). With rst_n low it drives every input to X, toggles them and runs and stops
+the clock, and then releases reset twice with known inputs. In `signoff sim
+signoff/gislatch.toml sequencer_reset --corner tt` no output bit was X or Z in 5,005 samples,
+in 1.8 CPU-seconds. A mutant with unreset DIN registers gave 16 unknown bits. Icarus prints 68
+notices that it does not support ifnone with an edge-sensitive path in the cell models, and
+compiles them.
+
+13.3 Planted logic fault
+------------------------
+
+tests/faults/wordline_early_feedback.patch takes the low-power write wordline from fbo_int, the
+undelayed feedback signal, in place of fbo_delayed. The loop gate then opens and closes only one
+gate delay ahead of the write wordline, without the delay cell that the phase rules rely on.
+Fast-mode writes are unchanged. In a copy of the tree the bench gave 22 failures (11 low-power
+writes, each with an early rise and an early fall), and the fault fails sequencer_bench.
+
+13.4 Flow
+---------
+
+gislatch/sequencer_flow.py runs the stock OpenROAD-flow-scripts Makefile on rtl/gl_sequencer.sv
+with flow/gl_sequencer/config.mk, in the run folder, and reads three figures from its reports.
+The block is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together
+(CORNERS = slow fast) with a derate of 0.95 early and 1.05 late, at 100 MHz in fast mode. The kit
+has no Liberty at 0.8 V, so low-power timing rests on the transistor benches. The constraints are
+in flow/gl_sequencer/constraint.sdc and are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Source
+   * - Clock
+     - 10 ns on clk, source latency 0.107 to 0.227 ns
+     - CLK to gclk of the clock gate in gl_power (pin_timing bench, section 10)
+   * - EN, WE, ADDR, DIN
+     - arrive 0.070 to 0.220 ns after gclk, host hold 0.15 ns, setup at the pin 0.48 ns
+     - gl_input tracking the clock gate (section 10)
+   * - EN through the enable latch
+     - setup at the pin 0.60 ns
+     - gating check at access_gate, below
+   * - row, dq
+     - valid 0.85 ns after CLK
+     - access budget, architecture section 5
+   * - Phase outputs
+     - settled 0.5 ns before the next CLK
+     - 1 ns of precharge before the next edge
+   * - rep
+     - 0.6 ns to le_driver, 1.5 ns to pre_n_driver, no hold check
+     - self-timed return, 0.45 ns from rep to le at ss_cold (section 11.4)
+   * - rst_n
+     - 1.0 ns to every register, no removal check
+     - iso_n rises 1.58 ns before the first edge at ss_cold (wake bench)
+   * - MODE
+     - case analysis 1
+     - static pin, fast mode timed
+   * - access_gate
+     - en_held stable from the rising to the falling edge of clk at the gate
+     - gating check, which the timer does not infer
+
+The tree builder put a root and a second root above its leaves, 0.38 ns at the slow corner, and
+the hold window of 0.22 ns after gclk was lost. post_cts.tcl removes the two roots, so the clk
+port drives four buf_8 leaves of 5 or 6 registers and the clock gate's A pin, 0.155 ns at the
+slow corner. gclk drove all 24 sinks in the pin_timing bench, so the clock gate's latency there
+covers this lighter load. Port buffers on row and dq cost 0.14 ns of their 0.85 ns and are left
+out (BUFFER_PORTS_ARGS = -inputs). Hold repair inserted nothing at first, because en drove the
+dont_touch enable latch from the port and a delay can only go behind a cell's output. A buf_1 now
+stands between en and en_q alone, and hold is met without any delay buffer.
+
+The gating check at access_gate failed by 0.097 ns at the slow corner with EN at the registers'
+0.48 ns setup, because the enable latch takes 0.36 ns from D to Q in the slow Liberty, so en_held
+would change after gclk had risen at the gate and cut ck_access short. EN therefore has its own
+setup of 0.60 ns at the pin in fast mode, given in the datasheet, and the gating check is met by
+0.02 ns at the slow corner (the routed database reread in OpenROAD without parasitics, by hand).
+The Liberty corner is at 125 C against the 85 C of the specification, so this is pessimistic.
+The pin_timing bench judges the registers only, so in low-power mode the enable latch path is not
+timed, and the datasheet says so.
+
+In `signoff sim signoff/gislatch.toml sequencer_flow --corner tt` the block routed with 0
+violations. The worst setup slack is 0.000 ns at both corners, at enable_latch/D, where EN
+borrows time through the transparent latch. OpenSTA counts a latch that borrows within its limit
+as slack 0, so the figure meets its row but shows no margin, and the margins after it are the
+gating check (0.02 ns slow) and the borrow limit. row and dq had 0.135 ns at the slow corner, the
+input registers 0.07 ns. The worst hold slack is 0.179 ns (fast corner, access_gate/B), and
+0.193 ns at the slow corner (enable_latch/D). The die is 99.4 x 99.4 um at 35% utilisation, with
+80 cells besides fill and taps: 22 flip-flops, the enable latch, 26 buf_1 (22 port buffers, the en
+buffer and 3 from setup repair), 5 buf_8 (four clock leaves and pre_n_driver), 5 buf_4 and 7
+delay cells. The 15 cells that the RTL instantiates keep their types and sizes (dont_touch). The
+run takes about 40 s of wall time and 50 CPU-seconds on two cores.
+
+The SPICE netlist of the macro, cells/gl_sequencer.sp, is the synthesised netlist of
+rtl/synth.tcl, in which gclk drives every register directly, without the flow's leaves, port
+buffers and en buffer. `make check-generated` rebuilds it from the RTL in CI and fails when it
+differs from the committed file.

@@ -304,8 +304,10 @@ target whose results are recorded. The table gives the findings of that review.
      - 50 CPU-minutes are set aside for faults. That fault is aimed at model_agreement, the other
        faults at short benches and the layout fault at the drawn core.
      - The [[fault]] tests/faults/model_dout_load.patch, which fails model_agreement (187% at
-       ss_cold in a copy of the tree by hand), rerun at every corner in CI. The circuit and
-       logic faults are not built yet (signoff/pending, fault-*).
+       ss_cold in a copy of the tree by hand), rerun at every corner in CI. The circuit fault
+       tests/faults/well_switch_gate.patch fails well_switch_lp, whose runs take seconds, and
+       the logic fault tests/faults/wordline_early_feedback.patch fails sequencer_bench, which
+       runs once (design notes, sections 5.1 and 13.3).
    * - M4
      - model_agreement compares the model with the transistors only in fast mode at 1.08 V. At
        0.7 V the read rests on the keeper, the low-power replica load and a sense trip near
@@ -491,3 +493,53 @@ from the pins alone. The architecture did not change.
      - The README says which cells are extracted and that signoff prints such figures as met on the
        schematic.
      - README, section Results.
+
+9. Findings of the sequencer's logic views
+==========================================
+
+The testbench, the reset test and the flow of the sequencer found the faults below in the plan's
+sequencer and its constraints. The architecture did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The flow's tree builder put two roots above its leaves, 0.38 ns at the slow Liberty, which
+       took the 0.22 ns window after gclk that gl_input leaves the inputs, and hold failed by
+       0.08 ns on 23 inputs. Setup of row and dq failed by 0.17 ns on the tree and port buffers.
+     - high
+     - One level of buf_8 leaves under the clk port, no port buffers on row and dq, and a buffer
+       between en and en_q where hold repair can add delay.
+     - sequencer_flow in CI: hold 0.179 ns, row and dq 0.135 ns at the slow corner (design notes
+       section 13.4).
+   * - L2
+     - The timer infers no gating check at access_gate. Checked by hand, en_held settled 0.10 ns
+       after gclk rose at the gate at the slow corner with EN at the registers' 0.48 ns setup,
+       which would cut ck_access short.
+     - high
+     - A gating check in the constraints, and a fast-mode setup of 0.60 ns for EN at the pin in
+       the datasheet.
+     - sequencer_flow in CI, with the gating check met by 0.02 ns at the slow corner. The
+       low-power enable latch path is not timed (datasheet section 4).
+   * - L3
+     - The routed sequencer has leaves, port buffers and an en buffer that the synthesised
+       netlist of the macro benches has not, so the transistor benches do not simulate the
+       routed block.
+     - medium
+     - None in this release. The routed block checks the logic's timing and is not part of the
+       drawn core, and the clock gate's latency in the pin_timing bench was taken with gclk
+       driving all 24 registers, a heavier load than the leaves.
+     - Datasheet section 9.
+   * - L4
+     - The testbench runs typical delays only, and it does not catch the removal of the three
+       low-power tail delay cells, because no level-shifter delay is characterised at 0.8 V.
+     - medium
+     - Corner margins of the phases stay with the transistor benches (sequencer_tt, pin_timing,
+       hold_lp, pattern_lp).
+     - Design notes section 13.1.

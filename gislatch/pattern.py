@@ -170,15 +170,17 @@ def hold_cycles():
 
 
 def hold_fast():
-    # TMAX 0.05 ns: on the extracted core at ff_hot a 0.1 ns step stalled in the precharge-off
-    # edge of a read (design notes, section 11.5)
-    return Sequence("hold_fast", 10.0, hold_cycles(), first_edge_ns=10.0, tmax_ns=0.05,
-                    method="trap", change_after_ns=HOLD_NS)
+    # gear at reltol 2e-3: the bench counts wrong bits, which a tight run gave alike at 16%
+    # fewer iterations (design notes, section 3.4). trap with a 0.1 ns step stalled at ff_hot
+    # in the precharge-off edge of a read (section 11.5).
+    return Sequence("hold_fast", 10.0, hold_cycles(), first_edge_ns=10.0, tmax_ns=0.1,
+                    reltol=2e-3, method="gear", change_after_ns=HOLD_NS)
 
 
 def hold_lp():
+    # a 2 ns grid after the first 4 ns of each edge
     return Sequence("hold_lp", 100.0, hold_cycles(), first_edge_ns=100.0,
-                    tmax_ns=5.0, grid_ns=1.0, grid_rise_ns=18.0, grid_fall_ns=22.0,
+                    tmax_ns=5.0, grid_ns=2.0, grid_rise_ns=18.0, grid_fall_ns=22.0,
                     fine_ns=0.5, fine_for_ns=4.0, change_after_ns=HOLD_NS)
 
 

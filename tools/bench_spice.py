@@ -196,7 +196,7 @@ def deck(name):
             "after which ngspice starts the step again at a tenth of the gap to the next one. "
             f"So for {sequence.grid_rise_ns:g} ns after each rising clock edge and "
             f"{sequence.grid_fall_ns:g} ns after each falling one the step restarts every "
-            f"{sequence.grid_ns:g} ns and stays below about half a nanosecond, while registers, "
+            f"{sequence.grid_ns:g} ns and stays below about {sequence.grid_ns / 2:g} ns, while registers, "
             "decoders and level shifters switch. In the quiet rest of the cycle it grows to "
             "TMAX. Without the grid, a 0.5 ns step across the edge of the register clocks "
             "stalled the run with NaN in a Newton iterate." + (

@@ -6,6 +6,9 @@ low-power mode (0.8 V, 10 MHz) and a retention sleep. The cell breaks its invert
 transmission gate while it is written, so its access device can be weak and the read margin stays
 close to the hold margin.
 
+The datasheet, doc/datasheet.rst, gives the pins, the operation in each mode and in sleep, the
+timing at the CLK pin and every result at every corner with its run and netlist.
+
 ## Block diagram
 
 ```
@@ -42,10 +45,14 @@ The table gives the setup and hold of EN, WE, ADDR and DIN at the CLK pin, the w
 corners (pin_timing bench, schematic, design notes section 10). The hold is resolved to 60 ps, so
 0.06 ns can stand for an actual hold of 0 ns or less.
 
-| Mode | Setup | Hold |
-|---|---|---|
-| Fast | 0.48 ns | 0.06 ns |
-| Low-power | 1.48 ns | 0.06 ns |
+| Mode | Setup | Setup of EN | Hold |
+|---|---|---|---|
+| Fast | 0.48 ns | 0.60 ns | 0.06 ns |
+| Low-power | 1.48 ns | 1.48 ns | 0.06 ns |
+
+The setup of EN in fast mode is set by the enable latch of the clock gate, timed in the
+sequencer's flow at the slow Liberty (design notes section 13.4). In low-power mode that path is
+not timed.
 
 ## Drawn core
 
@@ -69,7 +76,8 @@ sections 12 and 3.6).
 
 ## Results
 
-The figures below come from the clean-clone CI of commit 76b2e26 unless the row says otherwise. It
+The figures below come from the clean-clone CI of commit 76b2e26 unless the row says otherwise,
+and the sequencer rows from `signoff sim` of their benches. It
 gave every macro figure of the earlier CI of commit 07f36e9 unchanged.
 Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
@@ -108,11 +116,18 @@ give the cost of each run and the settings behind it.
 | Model against one transistor read, access at 1.08 V (design notes 12.3) | model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 4.76, 5.34, 3.36, 5.15, 4.37% | at most 15% | model against extracted core |
 | Checkerboard then inverse at 0.7 V, low-power mode (stretch, design notes 3.6) | model_pattern | every corner | 0 bit errors | 0 | model from block runs at 0.7 V |
 | Model against one transistor read, access at 0.7 V (design notes 3.6) | model_pattern | tt, ss_cold, ff_hot, sf_cold, fs_hot | 1.7, 2.6, 0.6, 1.0, 1.8% | at most 15% | model against extracted core |
+| Sequencer testbench around the model, both modes, sleep and wake (design notes 13.1) | sequencer_bench | none (typical Liberty delays) | 0 of 8,015 checks failed | 0 | gate netlist, Verilator |
+| Sequencer outputs unknown under and after reset (design notes 13.2) | sequencer_reset | none | 0 bits in 5,005 samples | 0 | gate netlist, Icarus |
+| Sequencer setup and hold slack, routed, 5% derate (design notes 13.4) | sequencer_flow | slow and fast Liberty | setup 0.000 ns (EN borrows through the enable latch), hold 0.179 ns | at least 0 ns | routed block |
+| Sequencer routing violations | sequencer_flow | | 0 | 0 | routed block |
 
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice, Yosys, Magic, Icarus Verilog (the real-number model) and the IHP SG13G2 kit under $PDK_ROOT (KLayout only for `make layout-png`). Its last line is the verdict, and only
+ngspice, Yosys with its slang frontend, Magic, Icarus Verilog (the real-number model and the
+sequencer's reset test), Verilator and a C++ compiler (the sequencer's testbench),
+OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and KLayout (the sequencer's flow), and the
+IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The first make target that needs Python makes a virtual environment in
 build/venv from requirements.txt, so a fresh clone needs no other set-up.
 
@@ -128,3 +143,5 @@ at the five corners, from block runs at each corner (tools/records.toml), `make 
 (five runs side by side, 34 to 48 minutes each), `make sleep-ones` the sleep current with all ones
 stored, and `make crossings` the block benches at the crossings of the supply, temperature and
 passive ranges (tools/crossings.toml, outside signoff/ so that CI does not run it).
+`make datasheet-plots` runs the snm, write_margin, access and sleep benches once each and draws the
+datasheet's curves into doc/ with tools/datasheet_plots.py.
