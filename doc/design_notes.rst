@@ -1033,6 +1033,34 @@ At ss_cold this is over the 7 CPU-minutes of the bench's row in the run budget (
 transistor read spends about 1,100 iterations in its operating point and most of the rest in the
 step grid after its two clock edges, which is where it can be made cheaper.
 
+Three attempts were made to cut the operating point of the transistor read, each a run of the
+bench at tt (`signoff sim signoff/gislatch.toml model_pattern --corner tt`, extracted core)
+against the 2,923 iterations of the same run in the clean-clone CI of commit 164ec3f. The direct
+Newton solve of the operating point fails on floating cell nodes (singular matrix at the qf and qb
+nodes of cells in the loop-gate state), and dynamic gmin stepping then takes about 1,100
+iterations. The table gives each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Iterations
+     - Result
+   * - 1. `.option rshunt=1e12` on every node
+     - 2,880
+     - gmin stepping still ran, model_pattern_access 1.68% as before
+   * - 2. `uic` from the preloaded state, no operating point
+     - none
+     - timestep too small at 3.5 ns on node vdd, as the supplies step at time 0
+   * - 3. `.option itl1=400` for the direct Newton solve
+     - 3,223
+     - the direct solve still failed, then gmin stepping, 1.68%
+
+None made the bench cheaper, so the deck is unchanged and model-pattern-cost stays in
+signoff/pending with the bench at 38.6 CPU-minutes for its five corners (CI of commit 76b2e26, 38
+ms an iteration) against 35. A supply ramp would avoid the operating point, as in the tool notes,
+but the preloaded word would not survive the rails at 0 V.
+
 At each corner the wordline of the accessed row rises 40 to 60 mV above its rail for about 1 ns as
 its pull-up turns off (1.12 V against VWWL 1.08 V after the write and 0.75 V against vdda 0.70 V
 after the read at ss_cold), so the levels above are taken from the median of its high stretch.
@@ -2095,6 +2123,13 @@ the injecting devices and a substrate tie (0.5 V over 13.5 uA, not an extraction
 drawn, so that resistance is not known. A slower board ramp lengthens the pulse and scales the
 charge, which was not run. The sum reads each device by name and checks the count of its terms, so
 a renamed or removed device fails the bench.
+
+The tightest case of powerup_wordline, ss_cold in fast mode with VDD first, was run with 10
+fixed-seed mismatch samples (`signoff sim signoff/gislatch.toml powerup --corner ss_cold --at
+vdd_first=1 --samples 10`, schematic, about 109 CPU-seconds a run). The highest unselected
+wordline was 73.95 to 90.81 mV, mean 80.03 mV and sigma 4.40 mV, so mean plus 3 sigma is 93.2 mV
+against the 100 mV of the row. The low-power case was not sampled. Board ramps slower than the
+bench's 100 ns were not run either, because the bench steps at most 0.25 ns.
 
 9.2 SLEEP against a write
 -------------------------
