@@ -17,7 +17,7 @@ GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_macro.sp cell
              benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp \
              benches/model_read.sp benches/model_read_lp.sp
 
-.PHONY: all venv netlists sequencer layout layout-png datasheet-plots check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings pending clean
+.PHONY: all venv netlists sequencer layout layout-png datasheet-plots check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings crossings-macro pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -137,6 +137,18 @@ crossings: venv
 	    -j $(CROSSING_CORES) --out build/crossings/write_margin || status=1; \
 	$(SIGNOFF) sim $(CONFIG) write_fast --corner sf_cold --at vdd=1.32 --samples 0 \
 	    -j $(CROSSING_CORES) --out build/crossings/write_fast || status=1; \
+	exit $$status
+
+# whole-macro runs at the crossings, a record outside CI
+CROSSING_MACRO := tools/crossings_macro.toml
+
+crossings-macro: venv layout
+	status=0; \
+	$(SIGNOFF) sim $(CROSSING_MACRO) pattern_lp --corner ff_hot_vwwl_low,ss_hot \
+	    -j $(CROSSING_CORES) --out build/crossings-macro/pattern_lp || status=1; \
+	$(SIGNOFF) sim $(CROSSING_MACRO) access \
+	    --corner ss_hot,ff_cold,sf_cold_wcs,sf_cold_bcs,fs_hot_wcs,fs_hot_bcs --at vdd=1.08 \
+	    -j $(CROSSING_CORES) --out build/crossings-macro/access || status=1; \
 	exit $$status
 
 pending:

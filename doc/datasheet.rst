@@ -681,13 +681,15 @@ each one in full.
        budget.
    * - Well in fast mode
      - VNW follows VDD in fast mode, so with VWWL up to 0.24 V above VDD the PMOS devices with
-       their source on VWWL see that much forward bias to their well.
+       their source on VWWL see that much forward bias to their well. Switches tied to either
+       rail or cross-coupled between them were tried and none follows the higher rail.
    * - Well at power-up
      - With VWWL first in fast mode the PMOS junctions on VWWL are forward biased by up to
        0.65 V for about 24 ns at ff_hot while VDD ramps, injecting at most 13.5 uA.
    * - Power-up margin
-     - The unselected wordlines stay below 100 mV, but at ss_cold with VDD first the margin of
-       22.6 mV was not run under mismatch or with slower ramps.
+     - The unselected wordlines stay below 100 mV. At ss_cold in fast mode with VDD first, 10
+       mismatch samples give a mean plus 3 sigma of 93.2 mV. Board ramps slower than 100 ns were
+       not run.
    * - Sleep timing at ss_cold
      - The SLEEP timing rows run at fs_hot only.
    * - Crossings on the macro

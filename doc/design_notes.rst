@@ -1136,6 +1136,34 @@ well_switch_lp holds. The new switch adds 2.8 nA at ff_hot in sleep (1.32 V on b
 in fast mode with VWWL 0.24 V above VDD, where the VDD-gated pull-up of the level shifter conducts.
 The header bench at ff_hot and fs_hot gave the same figures as before apart from that leakage.
 
+Three switches were tried for fast mode against the aim of VNW within 50 mV of the higher rail.
+Each ran in the well_switch bench at ss_cold and ff_hot (schematic), and the table gives the
+largest gap to the higher rail over the four fast-mode rail extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest gap to the higher rail
+     - Case
+   * - 1. Cross-coupled PMOS pair between VDD and VWWL
+     - 673 mV (ss_cold)
+     - 1.08 / 1.08 V, the pair has no gate drive and VNW floats
+   * - 2. VNW to VDD (the switch as built)
+     - 240 mV
+     - VDD 1.08 V, VWWL 1.32 V
+   * - 3. VNW to VWWL, the low-power switch in both modes (gl_well's mode tied low in a copy)
+     - 240 mV (239.99 mV ss_cold, 237.13 mV ff_hot)
+     - VDD 1.32 V, VWWL 1.08 V
+
+The rails differ by at most 0.24 V in fast mode, less than a PMOS threshold, so a selector gated
+by the two rails themselves never turns fully on inside the range, and a switch tied to either
+rail leaves 0.24 V on one side. Only a comparator with its own bias could follow the higher rail,
+and it would add a static current to the sleep budget. That was not tried. The switch as built
+keeps the 0.24 V on the PMOS devices sourced from VWWL, whose junctions then pass about 2e-5 of
+their current at 0.65 V (a decade for every 85 mV, section 9.1), so well-switch-fast stays in
+signoff/pending with 240 mV as its best figure.
+
 5.1 Planted fault
 -----------------
 
@@ -2216,7 +2244,7 @@ over the write and the wake most of the rest, while the 20 us sleep at TMAX 500 
 points.
 
 10. Input hold at the CLK pin
-============================
+=============================
 
 The registers of gl_sequencer take their clock from the clock gate in gl_power, so they sample
 their inputs later than the CLK pin. A host that drives ADDR, WE, EN and DIN from flip-flops on

@@ -69,9 +69,11 @@ def test_command_bench_decks_count(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "command.log").write_text("model_access_ns = 4.0\n")
     (run / "model_core.log").write_text(FINISHED.format(seconds=30.0, iterations=900, points=300))
+    (run / "model_core.sp").write_text("model core\n")
     (run / "blocks").mkdir()
     (run / "blocks" / "model_read.log").write_text(FINISHED.format(seconds=90.0, iterations=4000,
                                                                    points=900))
+    (run / "blocks" / "model_read.sp").write_text("model read\n")
     assert run_times.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "spec/model/ss_cold/blocks/model_read" in out
@@ -84,6 +86,7 @@ def test_unfinished_command_deck_fails(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "command.log").write_text("")
     (run / "model_read.log").write_text("Circuit: gislatch\n")
+    (run / "model_read.sp").write_text("model read\n")
     assert run_times.main([str(tmp_path)]) == 1
     assert "model_read.log" in capsys.readouterr().err
 
@@ -96,8 +99,22 @@ def test_fault_runs_count_and_its_own_log_does_not(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "command.log").write_text("access_error_pct = 190\n")
     (run / "model_clock.log").write_text(FINISHED.format(seconds=40.0, iterations=900, points=300))
+    (run / "model_clock.sp").write_text("model clock\n")
     write_run(tmp_path, "access", "tt", FINISHED.format(seconds=60.0, iterations=3000, points=600))
     assert run_times.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "faults/model_dout_load/run/spec/model/tt/model_clock" in out
     assert "total of 2 runs" in out
+
+
+def test_logs_of_other_tools_do_not_count(tmp_path, capsys):
+    run = tmp_path / "spec" / "sequencer_flow" / "tt"
+    logs = run / "orfs" / "logs"
+    logs.mkdir(parents=True)
+    (run / "command.log").write_text("route_violations = 0\n")
+    (logs / "5_2_route.log").write_text("[INFO DRT-0199] Number of violations = 0.\n")
+    write_run(tmp_path, "access", "tt", FINISHED.format(seconds=60.0, iterations=3000, points=600))
+    assert run_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "5_2_route" not in out
+    assert "total of 1 runs" in out

@@ -38,12 +38,16 @@ def in_spec(path, folder):
 
 
 def command_logs(folder):
-    """ngspice logs that a command bench wrote in its run folder, one a deck."""
+    """ngspice logs that a command bench wrote in its run folder, one beside each deck.
+
+    The logic benches and the flow write logs of other tools, which have no deck beside them.
+    """
     logs = []
     for command in Path(folder).rglob("command.log"):
         if in_spec(command, folder):
             logs += [log for log in command.parent.rglob("*.log")
-                     if log.name not in ("command.log", "post.log")]
+                     if log.name not in ("command.log", "post.log")
+                     and log.with_suffix(".sp").is_file()]
     return logs
 
 
