@@ -307,7 +307,7 @@ is the registers' own.
      -
 
 The clock-to-DOUT time at each corner is given in the next table (access and pattern_lp benches,
-core extracted, clean-clone CI of commit 164ec3f).
+core extracted, clean-clone CI of commit 1451d1c).
 
 .. list-table::
    :header-rows: 1
@@ -381,10 +381,9 @@ named vlp, and VWWL is given as vwwl. Mismatch runs draw 40 fixed-seed samples a
 ==========
 
 The table gives every row of the specification and of the project at each corner where it is
-judged. The figures come from the clean-clone CI of commit 164ec3f (`.ci/run`), apart from the
-core's own read SNM, which comes from the same CI's gislatch_core sign-off, and the sequencer rows,
-which come from `signoff sim signoff/gislatch.toml BENCH --corner tt` of their benches. The
-transistor netlists have not changed since commit 164ec3f. The netlist column says what was simulated:
+judged. The figures come from the clean-clone CI of commit 1451d1c (`.ci/run`), which gave every
+figure of the CI of commit 164ec3f unchanged and added the sequencer rows. The core's own read SNM
+comes from the gislatch_core sign-off of the same CI. The netlist column says what was simulated:
 
 - model: the real-number model, with parameters from block runs at the same corner;
 - schematic: the hand-written netlists, no drawn cell;
@@ -693,6 +692,8 @@ each one in full.
    * - Sleep timing at ss_cold
      - The SLEEP timing rows run at fs_hot only.
    * - Crossings on the macro
-     - The whole macro was not run at the crossings of the supply, temperature and passive ranges.
+     - At the crossings of the supply, temperature and passive ranges the whole macro read and
+       wrote without error (read access at most 4.09 ns at ss_hot). The low-power pattern at
+       ss_hot was not run.
    * - Core abutment
      - gl_column and gl_sense are drawn but not abutted to the array.

@@ -736,6 +736,95 @@ the row asks for (one-cycle EN pulses for a write and a read, back-to-back write
 the idle cycles between them), about 800 iterations a fast cycle and 1,100 a low-power one, so
 hold-cost stays in signoff/pending with this best figure.
 
+The clean-clone CI of commit 1451d1c, the first with the sequencer's testbench, reset test and
+flow, the three faults and the cheaper hold benches, ran 749 runs in 550.6 CPU-minutes at about
+35 ms an iteration (pattern_lp, 87,648 to 95,348 iterations a run), and .ci/run took 5,091 s.
+gislatch_core and gislatch both ended SIGNOFF PASS, gislatch with 28 of 28 spec items met in
+4,092 s and its three faults caught in 905 s. Its last step failed, because tools/run_times.py
+read the logs of the OpenROAD flow under the sequencer_flow run folder as ngspice logs. It now
+reads a command bench's log only where its deck stands beside it, and on the same folder it gave
+the 749 runs. The table gives each bench of that CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Budget, CPU-minutes
+     - CI of 1451d1c
+     - Longest run
+   * - pattern_fast
+     - 1
+     - 38
+     - 30.6
+     - 1,833 s
+   * - pattern_lp
+     - 5
+     - 220
+     - 264.5
+     - 3,308 s
+   * - access
+     - 5
+     - 35
+     - 30.2
+     - 377 s
+   * - wake
+     - 5
+     - 50
+     - 42.1
+     - 531 s
+   * - power and sleep
+     - 2
+     - 14
+     - 10.8
+     - 607 s
+   * - snm, write_margin, write_fast, well_switch
+     - 482
+     - 20
+     - 2.2
+     - 9 s
+   * - read_path
+     - 160
+     - 50
+     - 24.4
+     - 10 s
+   * - hold_fast and hold_lp
+     - 4
+     - 25
+     - 26.1
+     - 505 s
+   * - sleep_timing
+     - 5
+     - 35
+     - 30.0
+     - 366 s
+   * - model
+     - 5
+     - 40
+     - 21.1
+     - 188 s
+   * - model_pattern
+     - 5
+     - 35
+     - 30.1
+     - 234 s
+   * - Faults (well_switch, model reruns)
+     -
+     - 50
+     - 25.1
+     - 210 s
+   * - powerup, no row in the budget
+     - 8
+     -
+     - 13.4
+     - 104 s
+
+The logic benches and the flow run no ngspice deck. By hand the sequencer's testbench takes about
+28 CPU-seconds and the reset test 2, and in the same CI the flow printed 42 CPU-seconds (38 s of
+wall time). At 35 ms an
+iteration pattern_lp is over its row by 20% and the hold benches by 4%, and at the slow rate of
+42 ms model_pattern would be 36 against 35.
+
 3.5 The 0.7 V pattern
 ---------------------
 
@@ -1870,6 +1959,65 @@ below VWWL, so these pull-ups add nothing there.
 `make crossings` makes 259 runs, 23 CPU-minutes with one run at a time. A sequencer_tt run takes
 about 2 minutes, a level_shift run 1.7 minutes, a column run 1 minute, and every other run under
 40 s.
+
+8.5 Whole macro at the crossings
+--------------------------------
+
+`make crossings-macro` runs the whole macro, with the drawn core extracted, at the crossings of
+tools/crossings_macro.toml: the low-power pattern at VDD 0.84 V with VWWL 1.08 V (ff_hot
+transistors, 85 C, bcs) and at ss_hot, and the read access at 1.08 V at ss_hot (ss, 85 C, wcs),
+ff_cold (ff, 0 C, bcs) and sf_cold and fs_hot against wcs and bcs passives. The runs below were made
+by hand on commit f1b8708 with the commands of the target, beside a clean-clone CI on the same
+machine, so their times are those of a loaded machine. The low-power pattern at ss_hot was not run,
+because it takes about an hour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Bit errors
+     - Access
+     - DOUT edge faults
+     - CPU time
+   * - pattern_lp, ff_hot_vwwl_low (VDD 0.84 V, VWWL 1.08 V)
+     - 0
+     - 4.30 ns
+     -
+     - 3,538 s, 87,319 iterations
+   * - access, ss_hot
+     - 0
+     - 4.09 ns
+     - 0
+     - 436 s
+   * - access, ff_cold
+     - 0
+     - 2.44 ns
+     - 0
+     - 377 s
+   * - access, sf_cold_wcs
+     - 0
+     - 3.16 ns
+     - 0
+     - 462 s
+   * - access, sf_cold_bcs
+     - 0
+     - 3.15 ns
+     - 0
+     - 476 s
+   * - access, fs_hot_wcs
+     - 0
+     - 3.18 ns
+     - 0
+     - 405 s
+   * - access, fs_hot_bcs
+     - 0
+     - 3.17 ns
+     - 0
+     - 393 s
+
+No run failed. The slowest read at 1.08 V is at ss_hot, 4.09 ns against 4.03 ns at the locked
+ss_cold, so the 5 ns of read_access holds at the hot end too. The passives move the access at sf
+and fs by less than 0.02 ns.
 
 9. Power-up and SLEEP timing
 ============================

@@ -76,8 +76,8 @@ sections 12 and 3.6).
 
 ## Results
 
-The figures below come from the clean-clone CI of commit 76b2e26 unless the row says otherwise,
-and the sequencer rows from `signoff sim` of their benches. It
+The figures below come from the clean-clone CI of commit 76b2e26 unless the row says otherwise.
+The CI of commit 1451d1c gave every one of them unchanged and added the sequencer rows. It
 gave every macro figure of the earlier CI of commit 07f36e9 unchanged.
 Rows marked "extracted core" simulate the flat extraction of the drawn array, column and sense
 cells, with the rows, power, input and sequencer blocks from their schematics (pre-layout
