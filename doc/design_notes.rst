@@ -825,6 +825,13 @@ wall time). At 35 ms an
 iteration pattern_lp is over its row by 20% and the hold benches by 4%, and at the slow rate of
 42 ms model_pattern would be 36 against 35.
 
+The clean-clone CI of commit f1b8708 ran beside the whole-macro crossing runs of section 8.5, ten
+simulations on 8 cores, at about 47 ms an iteration, past the slow rate of 42 ms. pattern_lp at
+ss_cold (95,348 iterations in the CI before) did not finish within the bench's 75 minutes, so
+function_lowpower failed and gislatch ended SIGNOFF FAIL, with the other 27 spec items met and the
+three faults caught, in 6,673 s. At 42 ms the same run takes about 67 minutes. That CI is not a
+clean measurement, and the next CI must run on an otherwise idle machine.
+
 3.5 The 0.7 V pattern
 ---------------------
 
