@@ -11,13 +11,13 @@ CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CROSSING_CONFIG := tools/crossings.toml
 CROSSING_CORES  ?= 1
 
-GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_macro.sp cells/gl_sequencer.sp \
-             benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
+GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_core.sp cells/gl_macro.sp \
+             cells/gl_sequencer.sp benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
              benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp \
              benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp \
              benches/model_read.sp benches/model_read_lp.sp
 
-.PHONY: all venv netlists sequencer layout layout-png datasheet-plots check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march crossings crossings-macro pending clean
+.PHONY: all venv netlists sequencer layout layout-png datasheet-plots check-generated pytest signoff test sim pattern pattern-0v7 sleep-ones march sleep-timing-cold powerup-ramps crossings crossings-macro pending clean
 
 # signoff runs the benches' post scripts as python3, so the environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -44,7 +44,7 @@ sequencer: venv
 
 # drawn core, into build/layout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := gl_bitcell gl_replica gl_array gl_column gl_sense
+LAYOUT_CELLS := gl_bitcell gl_replica gl_array gl_column gl_sense gl_core
 
 layout:
 	mkdir -p build
@@ -54,7 +54,7 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "no layout of $$cell" >&2; exit 1; }; done
 
 layout-png: layout
-	klayout -b -r tools/layout_png.py -rd gds=build/layout/gl_array.gds -rd png=doc/gl_array.png \
+	klayout -b -r tools/layout_png.py -rd gds=build/layout/gl_core.gds -rd png=doc/gl_core.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # datasheet plots from one run of each bench, snm and write_margin at their rows' 0.76 V
@@ -110,6 +110,20 @@ sleep-ones: venv
 # March C- through the model in both modes at the five corners, a record outside CI
 march: venv layout
 	$(SIGNOFF) sim tools/records.toml model_march --corner $(CORNERS) -j 5 --out build/march
+
+# SLEEP against a write at ss_cold with the rows' timings, a record outside CI
+sleep-timing-cold: venv layout
+	status=0; \
+	$(SIGNOFF) sim tools/records.toml sleep_timing_partial --corner ss_cold --at sleep_delay=0.5,1,2,4 \
+	    -j 4 --out build/sleep-timing-cold/delay || status=1; \
+	$(SIGNOFF) sim tools/records.toml sleep_timing_partial --corner ss_cold --at wake_high=1 \
+	    --out build/sleep-timing-cold/wake_high || status=1; \
+	exit $$status
+
+# power-up with 1 us board ramps at the rows' corners, a record outside CI
+powerup-ramps: venv
+	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tramp=1e-6 --at vdd_first=1,0 \
+	    --at fast=1,0 -j 4 --out build/powerup-ramps
 
 # block benches at the crossings of the ranges, a record outside CI
 # level_shift and well_switch set their own supplies, and signoff runs such a

@@ -18,6 +18,7 @@ gislatch power-up bench, rails in either order
 .param tnext  = {tfirst + tramp + thold}
 .param tcore  = {vdd_first*tfirst + (1 - vdd_first)*tnext}
 .param trail  = {(1 - vdd_first)*tfirst + vdd_first*tnext}
+.csparam tstop = {tnext + tramp + 300n}
 
 * supplies through 1 ohm, the host's buffers on the core rail
 vsup    vdd_s   0  pwl(0 0  {tcore} 0  {tcore + tramp} {vcore})
@@ -197,7 +198,7 @@ end
 * TMAX 0.25 ns, because at 1 ns the ramp of VDD after VWWL stopped at ff_hot in
 * low-power mode with NaN in a Newton iterate, as the 16 read level shifters and
 * the reset registers switched together at VDD 0.46 V.
-tran 1n 810n 0 0.25n
+tran 1n $&tstop 0 0.25n
 rusage all
 
 * well current sums

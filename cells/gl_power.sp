@@ -19,8 +19,7 @@ xmno  dout    dout_n vss     vss  sg13_lv_nmos  w=0.50u  l=0.13u   ; 0.2 ns into
 * -----------------------------------------------------------------------------
 * Fast mode ties vnw to vdd even where vwwl is the higher rail. The PMOS with
 * their source on vwwl then see up to 0.24 V of forward source-well bias once
-* both rails are up, below junction turn-on. At power-up with vwwl first the
-* bias reaches 0.65 V for about 24 ns at ff_hot while vdd ramps.
+* both rails are up, below junction turn-on.
 * The former cross-coupled pair is left out. With either rail missing the
 * switches below already tie vnw to the rail that is up, and in simulation the
 * pair changed no settled level but leaked with the rails apart.
@@ -40,10 +39,17 @@ xgnw   lp_s     vwwl     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; equal
 
 * mode level shifter, vwwl
 * While vdd is missing, xlpi sets the low-power state, so vnw follows vwwl and
-* xswd stays off.
+* xswd stays off. xlph then holds that state until vdd is within a PMOS
+* threshold of vwwl, so with vwwl first in fast mode the vwwl-sourced PMOS see
+* less than 0.46 V of forward well bias while vdd ramps. xlpc turns off once
+* the shifter has flipped, so xlph leaks nothing in fast mode. The pair stands
+* beside xlpi and not in its place, because without xlpi the coupling of vwwl
+* into ls_b flipped the shifter while vwwl ramped alone at fs_hot.
 xlpa   ls_a     ls_b     vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=1.00u   ; weak, so a 0.76 V input flips it at sf_cold
 xlpb   ls_b     ls_a     vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=1.00u   ; equal to xlpa
 xlpi   ls_a     vdd      vwwl     vwwl  sg13_lv_pmos  w=0.15u  l=2.00u   ; long, so xlna wins in fast mode and it leaks little
+xlph   ls_a     vdd      lpc      vwwl  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2   ; holds ls_a until vdd is within 0.39 V of vwwl at ff_hot
+xlpc   lpc      ls_b     vwwl     vwwl  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2   ; equal to xlph, off once ls_b is high
 xlna   ls_a     lp_n     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; beats xlpa and xlpi together at sf_cold
 xlnb   ls_b     mode_n   vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u   ; equal to xlna
 xlnd   ls_b     ls_a     vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u   ; holds ls_b low while vdd is missing

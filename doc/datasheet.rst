@@ -233,7 +233,11 @@ mode.
 
 VDD and VWWL may come up in either order with SLEEP low. No unselected wordline rises by more than
 77.4 mV during either order in either mode (powerup bench, schematic, ss_cold and ff_hot). The
-contents of the array are undefined after power-up.
+well switch keeps VNW on VWWL until VDD is within about 0.39 V of it, so with VWWL first the PMOS
+devices on VWWL see at most 388 mV of forward well bias at ff_hot and 409 mV at ss_cold. With 1 us
+ramps (`make powerup-ramps`) the highest wordline is 63.6 mV. At ss_cold in fast mode with VDD first, 10 mismatch samples
+give a mean plus 3 sigma of 93.2 mV with the bench's 100 ns ramps. The contents of the array are
+undefined after power-up.
 
 4. Timing at the CLK pin
 ========================
@@ -387,7 +391,9 @@ comes from the gislatch_core sign-off of the same CI. The netlist column says wh
 
 - model: the real-number model, with parameters from block runs at the same corner;
 - schematic: the hand-written netlists, no drawn cell;
-- extracted core: the flat extraction of the drawn array, column and sense cells, with gl_rows,
+- extracted core: the flat extraction of the drawn core (gl_core, the array over its 17 column
+  peripheries, from the CI named in each figure's run, and before that the array, column and
+  sense cells extracted apart), with gl_rows,
   gl_power, gl_input and gl_sequencer from their schematics (signoff labels such figures
   schematic, because part of the netlist is);
 - extracted bitcell: the drawn bitcell alone, extracted.
@@ -528,12 +534,13 @@ the lowest sample.
      - 0 bits
      - - / - / - / - / 0
      - extracted core
-     - fs_hot only
+     - fs_hot in CI. 0 bits at ss_cold with a 20 us sleep that leaves VDDP at 1.03 V
+       (`make sleep-timing-cold`)
    * - SLEEP falling while CLK is high, bits and early wordlines (sleep_timing)
      - 0
      - - / - / - / - / 0 bits, 0 wordlines
      - extracted core
-     - fs_hot only
+     - fs_hot in CI. 0 bits and 0 wordlines at ss_cold (`make sleep-timing-cold`)
    * - Sequencer testbench around the model, both modes, sleep and wake (sequencer_bench)
      - 0 checks
      - 0 of 8,015
@@ -588,16 +595,26 @@ listed below. The rows, power, input and sequencer blocks are not drawn.
    * - gl_sense
      - 5.00 x 7.60 um
      - 13
+   * - gl_column_replica, the replica column's periphery
+     - 5.00 x 6.60 um
+     - 11
+   * - gl_core, gl_array with 17 columns of periphery
+     - 87.45 x 85.30 um (7,459 um2)
+     - 2,313
 
 The replica column stands between data columns 7 and 8. The bitline runs on Metal2, and the
-wordline and the W and WB lines run on Metal3. gl_column and gl_sense are drawn at the array's
-pitch with the bitline at the bitcell's x, but they are not abutted to the array, so the short
-bitline wire between them is not extracted.
+wordline and the W and WB lines run on Metal3. gl_core places one gl_column and one gl_sense under
+each of the 17 columns at the array's 5.00 um pitch, the replica column's with its write driver
+tied off (gl_column_replica). Bitlines, sense nodes and the DQ and Q lines run down on Metal3, and
+the control lines leave at the left edge. The macro is simulated from the extraction of gl_core,
+so the bitline from the array through the column to the sense inverter is extracted (15.2 to
+15.8 fF of wiring on a data bitline).
 
-.. figure:: gl_array.png
+.. figure:: gl_core.png
    :width: 90%
 
-   Drawn 16 x 16 array with its replica column (build/layout/gl_array.gds, `make layout-png`).
+   Drawn core, the 16 x 16 array with its replica column over the 17 column peripheries
+   (build/layout/gl_core.gds, `make layout-png`).
 
 8. Curves
 =========
@@ -682,18 +699,3 @@ each one in full.
      - VNW follows VDD in fast mode, so with VWWL up to 0.24 V above VDD the PMOS devices with
        their source on VWWL see that much forward bias to their well. Switches tied to either
        rail or cross-coupled between them were tried and none follows the higher rail.
-   * - Well at power-up
-     - With VWWL first in fast mode the PMOS junctions on VWWL are forward biased by up to
-       0.65 V for about 24 ns at ff_hot while VDD ramps, injecting at most 13.5 uA.
-   * - Power-up margin
-     - The unselected wordlines stay below 100 mV. At ss_cold in fast mode with VDD first, 10
-       mismatch samples give a mean plus 3 sigma of 93.2 mV. Board ramps slower than 100 ns were
-       not run.
-   * - Sleep timing at ss_cold
-     - The SLEEP timing rows run at fs_hot only.
-   * - Crossings on the macro
-     - At the crossings of the supply, temperature and passive ranges the whole macro read and
-       wrote without error (read access at most 4.09 ns at ss_hot). The low-power pattern at
-       ss_hot was not run.
-   * - Core abutment
-     - gl_column and gl_sense are drawn but not abutted to the array.

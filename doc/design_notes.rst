@@ -100,7 +100,8 @@ keeps the estimated wire load at the extracted value (section 7).
 The first access run on the extracted array preloaded no cell. The macro decks set the cells by
 .ic on the schematic's hierarchical names (xm.xarray.xc0_0.q), the extraction is flat and names
 the node xm.xarray.xc0_0_q, and ngspice only warns ('IC on non-existent node ... ignored') and
-goes on. The decks and the post scripts now use the flat names, and a missing node would leave the
+goes on. The decks and the post scripts now use the flat names (xm.xcore.xarray_xc0_0_q since the
+macro holds gl_core, section 11.1), and a missing node would leave the
 latches to the operating point, which the wake and sleep benches read as lost bits.
 
 In the first floorplan the replica column sat at the right edge of the array, with no row lines
@@ -1975,8 +1976,9 @@ tools/crossings_macro.toml: the low-power pattern at VDD 0.84 V with VWWL 1.08 V
 transistors, 85 C, bcs) and at ss_hot, and the read access at 1.08 V at ss_hot (ss, 85 C, wcs),
 ff_cold (ff, 0 C, bcs) and sf_cold and fs_hot against wcs and bcs passives. The runs below were made
 by hand on commit f1b8708 with the commands of the target, beside a clean-clone CI on the same
-machine, so their times are those of a loaded machine. The low-power pattern at ss_hot was not run,
-because it takes about an hour.
+machine, so their times are those of a loaded machine. The low-power pattern at ss_hot ran later
+on commit 715289d (`signoff sim tools/crossings_macro.toml pattern_lp --corner ss_hot`), with
+gl_array, gl_column and gl_sense extracted apart, before the core was assembled in gl_core.
 
 .. list-table::
    :header-rows: 1
@@ -1991,6 +1993,11 @@ because it takes about an hour.
      - 4.30 ns
      -
      - 3,538 s, 87,319 iterations
+   * - pattern_lp, ss_hot (VDD 0.76 V, VWWL 1.08 V)
+     - 0
+     - 12.40 ns
+     -
+     - 3,539 s, 91,793 iterations
    * - access, ss_hot
      - 0
      - 4.09 ns
@@ -2023,7 +2030,9 @@ because it takes about an hour.
      - 393 s
 
 No run failed. The slowest read at 1.08 V is at ss_hot, 4.09 ns against 4.03 ns at the locked
-ss_cold, so the 5 ns of read_access holds at the hot end too. The passives move the access at sf
+ss_cold, so the 5 ns of read_access holds at the hot end too. The low-power pattern at ss_hot
+wrote and read all 16 words twice with no bit error, with a low-power access of 12.40 ns against
+15.60 ns at ss_cold. The passives move the access at sf
 and fs by less than 0.02 ns.
 
 9. Power-up and SLEEP timing
@@ -2265,7 +2274,8 @@ two runs at a time.
 The powerup bench also sums the junction currents that the PSP model gives for the PMOS on VNW,
 with the kit's estimated junction areas. well_inject covers the VWWL junction of the 68 PMOS whose
 source sits on VWWL, and well_all both junctions of all 201 PMOS on VNW. The table gives the
-forward bias of VWWL over VNW and the forward junction current (powerup bench, schematic,
+forward bias of VWWL over VNW and the forward junction current with the well switch as it was
+before the change described below (powerup bench, schematic,
 `signoff sim signoff/gislatch.toml powerup --corner ff_hot,ss_cold --at vdd_first=1,0 --at
 fast=1,0`).
 
@@ -2303,16 +2313,129 @@ capacitance. The model holds no parasitic bipolar, so the simulation returns all
 VNW. In silicon part of it reaches the substrate through the vertical PNP, at most the 13.5 uA of
 well_all. To forward-bias the parasitic NPN by 0.5 V, that current would need about 37 kOhm between
 the injecting devices and a substrate tie (0.5 V over 13.5 uA, not an extraction). The rows are not
-drawn, so that resistance is not known. A slower board ramp lengthens the pulse and scales the
-charge, which was not run. The sum reads each device by name and checks the count of its terms, so
-a renamed or removed device fails the bench.
+drawn, so that resistance is not known. The sum reads each device by name and checks the count of
+its terms, so a renamed or removed device fails the bench.
+
+The forward bias comes from the mode level shifter of gl_well. With VWWL up and VDD ramping in
+fast mode, xlna flips the shifter as soon as VDD gives it more drive than the weak xlpi, and xswd
+then ties VNW to a VDD that is still 0.65 V below VWWL. Six changes were tried, each in a copy of
+the tree with the powerup bench at ff_hot in fast mode with VWWL first (schematic). The table gives
+each with its forward bias and well_inject, and the check that ruled it out where one did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Forward bias
+     - well_inject, peak and charge
+     - Outcome
+   * - 1. xlpi 1.0/0.13 um in place of 0.15/2.0 um
+     - 488 mV
+     - 0.081 uA, 4.7e-4 pC
+     - the bias stays above 0.4 V
+   * - 2. xlpi 2.0/0.13 um
+     - 438 mV
+     - 0.028 uA, 2.0e-4 pC
+     - 1.34 uA from VWWL in fast mode with VDD 1.08 V and VWWL 1.32 V at ff_hot, against 0.15 uA
+   * - 3. xlpi 1.0/0.13 um and xlna 0.15 um
+     - 480 mV
+     - 0.068 uA, 4.1e-4 pC
+     - the bias stays above 0.4 V
+   * - 4. xlpi 2.0/0.13 um in series with a PMOS gated by ls_b
+     - 448 mV
+     - 0.034 uA, 2.6e-4 pC
+     - no leakage in fast mode (0.144 uA from VWWL), bias above 0.4 V
+   * - 5. The series pair of attempt 4 at 4.0/0.13 um, two fingers each
+     - 389 mV
+     - 0.011 uA, 1.2e-4 pC
+     - at fs_hot with VWWL at 1.32 V the shifter flipped while VWWL ramped alone, leaving VNW at
+       0.63 V, 689 mV of bias and 7.4 pC
+   * - 6. The pair of attempt 5 beside the original xlpi (as built, xlph and xlpc)
+     - 388 mV
+     - 0.011 uA, 1.1e-4 pC
+     - kept
+
+In attempt 5 the internal nodes showed ls_b rising ahead of ls_a as VWWL ramped, by the coupling
+of VWWL through the 8 um gate of xswa, so the ls_b-gated device cut off the pull-up of ls_a. The
+original xlpi, gated by the missing VDD alone, sets the state while VWWL ramps, and the pair then
+holds it until VDD is within about 0.39 V of VWWL. Once the shifter has flipped, ls_b turns xlpc
+off, so the pair draws nothing in fast mode. With the switch as built the powerup bench gave the
+figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode, order
+     - Forward bias
+     - well_inject, peak and charge
+   * - ff_hot, fast, VWWL first
+     - 388 mV at 480.2 ns
+     - 0.011 uA, 1.1e-4 pC
+   * - ff_hot, low-power, VWWL first
+     - 268 mV at 46.4 ns
+     - 1.3 nA, 2.1e-5 pC
+   * - ss_cold, fast and low-power, VWWL first
+     - 409 mV at 86.1 ns, while VWWL ramps alone
+     - 9.4 pA, 2.4e-7 pC
+   * - fs_hot with VWWL at 1.32 V, fast, VWWL first (a crossing)
+     - 454 mV at 490.0 ns
+     - 0.036 uA, 5.9e-4 pC, against 637 mV and 4.33 uA before the change
+
+The well_switch bench at ss_cold and ff_hot gave the same gaps as before, within 0.01 mV. In fast
+mode at ff_hot with VDD at 1.08 V and VWWL at 1.32 V the settled current from VWWL is 0.158 uA,
+against 0.151 uA before, and the sleep bench at ff_hot gave 0.705 uA against 0.701 uA, 4 nA more
+from VWWL. With 36 nA at most, forward-biasing the parasitic NPN by 0.5 V would take
+about 14 MOhm between the injecting devices and a substrate tie, far above what a tapped layout
+gives, so the power-up well bias is no longer a latch-up hazard at any corner that was run.
 
 The tightest case of powerup_wordline, ss_cold in fast mode with VDD first, was run with 10
 fixed-seed mismatch samples (`signoff sim signoff/gislatch.toml powerup --corner ss_cold --at
 vdd_first=1 --samples 10`, schematic, about 109 CPU-seconds a run). The highest unselected
 wordline was 73.95 to 90.81 mV, mean 80.03 mV and sigma 4.40 mV, so mean plus 3 sigma is 93.2 mV
-against the 100 mV of the row. The low-power case was not sampled. Board ramps slower than the
-bench's 100 ns were not run either, because the bench steps at most 0.25 ns.
+against the 100 mV of the row. The low-power case was not sampled.
+
+The bench's stop time follows its ramp (.csparam tstop), so `make powerup-ramps` runs the rows'
+eight cases with 1 us ramps, ten times the bench's, at ss_cold and ff_hot (schematic, with the
+well switch as built). Each run took 21,500 to 23,200 iterations and 348 to 381 s, three at a time
+beside other runs. The table sets the highest unselected wordline and the well bias beside the
+100 ns runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode, order
+     - Wordline, 1 us ramps
+     - Forward well bias, 1 us ramps
+   * - ss_cold, fast, VDD first
+     - 63.57 mV
+     - 1.2 uV
+   * - ss_cold, fast, VWWL first
+     - 51.02 mV
+     - 398 mV, 7.4 pA
+   * - ss_cold, low-power, VDD first
+     - 62.50 mV
+     - 1.7 mV
+   * - ss_cold, low-power, VWWL first
+     - 51.02 mV
+     - 336 mV, 1.9 pA
+   * - ff_hot, fast, VDD first
+     - 37.16 mV
+     - 0.03 mV
+   * - ff_hot, fast, VWWL first
+     - 28.26 mV
+     - 452 mV, 0.037 uA and 1.7e-3 pC
+   * - ff_hot, low-power, VDD first
+     - 33.02 mV
+     - 0.49 mV
+   * - ff_hot, low-power, VWWL first
+     - 28.26 mV
+     - 152 mV, 0.18 nA
+
+The highest wordline fell from 77.37 to 63.57 mV in the tightest case, because it is coupled in
+while the rails move and a slower ramp moves them more slowly. The well bias with VWWL first in
+fast mode at ff_hot rose from 388 to 452 mV, and its injected charge from 1.1e-4 to 1.7e-3 pC,
+still four decades below the charge before the change to the switch, because the slower ramp
+leaves more time near the level at which the shifter flips.
 
 9.2 SLEEP against a write
 -------------------------
@@ -2390,6 +2513,37 @@ cannot collapse it there, and the rows run at fs_hot only. At ss_cold the bench 
 rows with the legal sleep entry, once with a 1 us and once with a 400 us sleep, and both reads
 were correct when read by the same functions with the collapse check left out. Isolation was
 released 3.99 ns after SLEEP fell there, 1.0 ns before the first legal edge.
+
+The rows' five timings were then run at ss_cold with the 20 us sleep and read with
+`wake_timing --partial`, which leaves out the collapse check and reports VDDP at SLEEP fall
+(`make sleep-timing-cold`, the sleep_timing_partial bench of tools/records.toml, schematic with
+gl_core extracted). At ss_cold the write is slowest, and a sleep this short tests whether SLEEP
+cuts a write short, though not the collapsed state. The table gives the figures. No wordline rose
+during the sleep, and the highest before the first legal edge was 1.02 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant at ss_cold
+     - Lost bits
+     - Cells wrong in sleep
+     - VDDP and VDDA at SLEEP fall
+     - Isolation released
+     - First legal edge
+   * - SLEEP 0.5, 1, 2 and 4 ns after the write edge
+     - 0
+     - 0
+     - 1.026 V and 0.978 V
+     - 4.05 to 4.07 ns
+     - 5.02 ns
+   * - SLEEP falling while CLK is high
+     - 0
+     - 0
+     - 1.041 V and 1.071 V
+     - 6.58 ns
+     - 7.53 ns
+
+Each run took about 10,000 iterations and 491 to 504 s, four at a time beside other runs.
 
 A run costs 9,580 to 9,820 iterations. Two runs at once beside other work on the machine took 335
 to 366 s of CPU each (about 36 ms an iteration), so the five runs of the rows cost about 30
@@ -2586,15 +2740,31 @@ capacitor (1.0/0.5 um, about 7 fF with the bitline above 0.5 V) under row 0, in 
 schematic's 7 fF of wire load. Three Metal2 straps on the left join the rails of every row.
 
 gl_column and gl_sense are drawn at the array's 5.00 um pitch with the bitline on Metal2 at the
-bitcell's x, so the replica column's periphery is drawn exactly as a data column's. They are not
-yet abutted to the array or to each other. The macro joins them in its netlist, so the short wire
-between the array's bottom edge and the periphery is not extracted.
+bitcell's x, so the replica column's periphery is drawn exactly as a data column's. gl_core
+places gl_array at its origin and, under each of the 17 columns, a gl_column whose top stands at
+y = -2.60 um and a gl_sense below a 2.90 um routing channel. The column tier stays 0.83 um below
+the replica load, which keeps its n-well (on VDDP) clear of the load's diffusion and of row 0's
+n-well (on VDD). The replica slot holds gl_column_replica, the same drawing with its wd_en rail
+stopped short of both edges and tied to vss with din, and the data columns' wd_en crosses that
+slot on Metal4. The replica sense cell's le is tied to vss inside its slot. Bitlines, sense nodes,
+dq and q run down on Metal3, dq0 to dq15, q0 to q15 and rep leave at the bottom edge, and pre_n,
+wd_en, le, iso_n, mode, vddp and vss leave at the left. Two Metal2 straps beyond the right edge
+join the periphery's vss to the array's and the two tiers' vddp rails to each other. gl_core is
+87.45 x 85.30 um with 2,313 devices.
+
+The first channel used minimum spacing, and its extraction put 0.91 fF of le and 0.94 fF of dq onto
+each bitline. The channel was widened until these fell to 0.29 and 0.48 fF.
+
+Every macro bench now simulates the extraction of gl_core in place of the extracted gl_array,
+gl_column and gl_sense joined by name, so the node names that the benches save and preload carry
+the gl_core instance (xm.xcore.bl0, xm.xcore.xarray_xc5_0_q). The block benches still use the
+three cells alone.
 
 11.2 Sign-off of the drawn core
 -------------------------------
 
-`signoff run signoff/gislatch_core.toml` passes DRC with no error and LVS for all five cells, the
-assembled array included, and catches the layout fault (section 11.6). The locked row
+`signoff run signoff/gislatch_core.toml` passes DRC with no error and LVS for all six cells, the
+assembled array and gl_core included, and catches the layout fault (section 11.6). The locked row
 core_read_snm is judged with 40 mismatch samples at each of the five corners. The table gives the
 mean minus 3 sigma of the smaller lobe of the drawn and extracted bitcell at 0.76 V, from
 `signoff run signoff/gislatch_core.toml` run by hand on the core as drawn in commit c4c1658
@@ -2665,6 +2835,12 @@ to any other net. Gate and junction capacitance come from the device models in b
      - 10 fF
      - 14.2 fF
      - 14.9 fF
+
+In gl_core (`signoff run signoff/gislatch_core.toml --only drc,lvs,pex`), a data bitline carries
+15.2 to 15.8 fF of wiring from the top row to the sense inverter, against 12.7 fF for gl_array,
+gl_column and gl_sense extracted apart and added up, and the replica bitline 15.9 fF. The latch
+enable le carries 74.6 fF, 10 fF of it in the channel, and pre_n 27 fF. gl_core holds 2,068 fF of
+wiring in all.
 
 Of a bitline's wire, 0.3 fF couples to each neighbouring bitline. In gl_column the drain of the
 2 um write-driver PMOS gives the bitline more junction than the schematic's estimate, so the
@@ -2836,12 +3012,13 @@ The planted layout fault draws the replica bitline short at the bottom of the re
 (tests/faults/short_replica_bitline.patch), so the gate capacitor that sets the replica's trip
 hangs off a stub of Metal2. The layout still passes DRC, and a macro built from it would read
 with an early latch enable. LVS of gl_array catches it (gislatch_core, fails = lvs:gl_array), in
-6 s.
+6 s. gl_core places gl_array as it is drawn, so the patched layout leaves the same stub inside
+gl_core.
 
 11.7 Cost
 ---------
 
-`make layout` draws the five cells in under a second, and gislatch_core's DRC, LVS, extraction,
+`make layout` draws the seven cells in a few seconds, and gislatch_core's DRC, LVS, extraction,
 core_read_snm and the fault take about 30 s in all. On the macro the drawn core costs little. In
 the clean-clone CI of commit 07f36e9 the whole took 395.0 CPU-minutes in 677 runs and 3,126 s of
 wall time, against 394.9 and 3,123 s on the schematic (commit 9ea2855). pattern_lp took 216.0

@@ -352,8 +352,12 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - high
      - The read level shifters run from VNW, and a detector in gl_rows drives a hold-down on every
        wordline and on each level shifter's inner node while VDDA is missing (design notes,
-       section 9.1). The well switch's forward bias with VWWL first in fast mode stays open.
-     - Project row powerup_wordline: 40.98 to 77.37 mV in all eight runs, against 100 mV.
+       section 9.1). The well switch's mode shifter now holds the low-power state until VDD is
+       within about 0.39 V of VWWL, so with VWWL first in fast mode the forward well bias fell
+       from 650 to 388 mV at ff_hot.
+     - Project row powerup_wordline: 40.98 to 77.37 mV in all eight runs, against 100 mV. The well
+       bias is printed by the powerup bench at ss_cold and ff_hot in CI, and was run by hand at
+       fs_hot with VWWL at 1.32 V (454 mV).
    * - K2
      - Two block benches reported failures that the waveforms did not show: sequencer_tt compared
        a floating-point edge count for equality, and level_shift sampled the read shifter's
@@ -375,7 +379,8 @@ the crossings of the specification's ranges. The table gives what these runs fou
        middle supply.
      - medium
      - None. The sleep current row is at ff_hot, where VDDP collapses to 0.03 V.
-     - sleep_timing by hand at ss_cold (design notes, section 9.2), listed in signoff/pending.
+     - The SLEEP timing rows at ss_cold with a 20 us sleep, read without the collapse check
+       (`make sleep-timing-cold`, design notes, section 9.2): 0 lost bits in all five variants.
 
 7. Findings of the drawn core
 =============================
@@ -396,7 +401,7 @@ Drawing the core and putting its extraction back into the macro found the cases 
        does not have, and ngspice ignores such an .ic with a warning. The wake bench would then
        start from an array that holds nothing it was told to hold.
      - high
-     - The decks and post scripts use the extraction's flat names (xm.xarray.xc0_0_q), and the
+     - The decks and post scripts use the extraction's flat names (xm.xcore.xarray_xc0_0_q), and the
        decks no longer include gl_array.sp, so nothing falls back to the schematic's names.
      - wake and sleep on the extracted core in CI (wake_retention, 0 lost bits).
    * - D2
@@ -429,8 +434,11 @@ Drawing the core and putting its extraction back into the macro found the cases 
      - gl_column and gl_sense are drawn at the array's pitch but not abutted to the array or to
        each other, so the wire between them is not extracted.
      - low
-     - None yet. It is listed in signoff/pending.
-     - Not run.
+     - gl_core places the 17 column peripheries under the array and wires them, and every macro
+       bench simulates its extraction. A data bitline carries 15.2 to 15.8 fF of wire against
+       12.7 fF for the three cells apart, and the access at tt and 1.08 V grew from 3.13 to
+       3.27 ns.
+     - DRC, LVS and extraction of gl_core in gislatch_core, and every macro bench in CI.
 
 
 8. Findings of the review of the drawn core

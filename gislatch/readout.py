@@ -189,8 +189,8 @@ def access(waves):
     read0 = next(r for r in results if r["address"] == 10)
     edge = read0["edge"]
     steps = [("gclk", "v(xm.gclk)", True), ("wlr", "v(xm.wlr)", True),
-             ("wl", "v(xm.wl10)", True), ("bl", "v(xm.bl0)", False),
-             ("rbl", "v(xm.rbl)", False), ("rep", "v(xm.rep)", True),
+             ("wl", "v(xm.wl10)", True), ("bl", "v(xm.xcore.bl0)", False),
+             ("rbl", "v(xm.xcore.rbl)", False), ("rep", "v(xm.rep)", True),
              ("le", "v(xm.le)", True), ("q", "v(xm.q0)", False), ("dout", "v(dout0)", False)]
     for label, column, rising in steps:
         found = first_after(crossings(waves["time"], waves[column], vdd / 2, rising), edge,
@@ -242,7 +242,7 @@ def sleep(waves):
     sequence = SEQUENCES["sleep"]
     devices = {name: f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]"
                for name, device in (("header_a", "xmha"), ("header_p", "xmhp"), ("clamp", "xmcl"))}
-    cells = [f"v(xm.xarray.xc{row}_{bit}_q)" for row in range(len(sequence.notes["stored"]))
+    cells = [f"v(xm.xcore.xarray_xc{row}_{bit}_q)" for row in range(len(sequence.notes["stored"]))
              for bit in range(BITS)]
     time = waves["time"]
     stop = time[-1]
@@ -272,11 +272,11 @@ def sleep(waves):
     # bitlines
     floating = 0
     for bit in range(BITS):
-        level = float(waves[f"v(xm.bl{bit})"][-1])
+        level = float(waves[f"v(xm.xcore.bl{bit})"][-1])
         figures[f"bl{bit}_v"] = level
         if vddp > vdd / 2 and 0.2 < level < vdda - 0.2:
             floating += 1
-    figures["rbl_v"] = float(waves["v(xm.rbl)"][-1])
+    figures["rbl_v"] = float(waves["v(xm.xcore.rbl)"][-1])
     figures["bl_powered_midlevel"] = floating
 
     # stored state, first point against last
@@ -361,15 +361,15 @@ def main(argv):
     columns = {
         "pattern_fast": ["v(xm.gclk)"],
         "pattern_lp": ["v(xm.gclk)"],
-        "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
+        "access": ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.xcore.bl0)", "v(xm.xcore.rbl)",
                    "v(xm.rep)", "v(xm.le)", "v(xm.q0)"],
         "power": ["i(vsup)", "i(vwsup)", "v(vwwl)"],
         "hold_fast": ["v(en)", "v(we)", "v(addr0)", "v(din0)"],
         "hold_lp": ["v(en)", "v(we)", "v(addr0)", "v(din0)"],
-        "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.rbl)"]
-        + [f"v(xm.bl{bit})" for bit in range(BITS)]
+        "sleep": ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.xcore.rbl)"]
+        + [f"v(xm.xcore.bl{bit})" for bit in range(BITS)]
         + [f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]" for device in ("xmha", "xmhp", "xmcl")]
-        + [f"v(xm.xarray.xc{row}_{bit}_q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
+        + [f"v(xm.xcore.xarray_xc{row}_{bit}_q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
            for bit in range(BITS)],
         "wake": ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"],
     }.get(name, [])

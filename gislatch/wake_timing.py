@@ -65,7 +65,7 @@ SEQUENCE = SleepTiming()
 COLUMNS = (["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
            + ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)"]
            + [f"v(xm.wl{row})" for row in range(WORDS)]
-           + [f"v(xm.xarray.xc{SEQUENCE.address}_{bit}_q)" for bit in range(BITS)])
+           + [f"v(xm.xcore.xarray_xc{SEQUENCE.address}_{bit}_q)" for bit in range(BITS)])
 
 
 def sleep_edges(waves, vdd):
@@ -106,7 +106,7 @@ def wordline_rises(waves, start, stop, vdd):
     return count
 
 
-def figures(waves, sequence=SEQUENCE):
+def figures(waves, sequence=SEQUENCE, partial=False):
     time = waves["time"]
     vdd = float(np.median(waves["v(vdd)"]))
     rise, fall = sleep_edges(waves, vdd)
@@ -120,14 +120,14 @@ def figures(waves, sequence=SEQUENCE):
     result = {"sleep_delay_ns": (rise - write_edge) / NS, "wake_during_high": int(high),
               "vddp_at_wake_v": float(np.interp(fall, time, waves["v(xm.vddp)"])),
               "vdda_at_wake_v": float(np.interp(fall, time, waves["v(xm.vdda)"]))}
-    if result["vddp_at_wake_v"] > 0.1 * vdd:
+    if result["vddp_at_wake_v"] > 0.1 * vdd and not partial:
         raise SweepError(f"VDDP is still at {result['vddp_at_wake_v']:.3f} V when SLEEP falls, "
                          "so the sleep is too short to test retention")
 
     # the written word in the array just before SLEEP falls
     cells = 0
     for bit in range(BITS):
-        if np.interp(fall, time, waves[f"v(xm.xarray.xc{sequence.address}_{bit}_q)"]) > \
+        if np.interp(fall, time, waves[f"v(xm.xcore.xarray_xc{sequence.address}_{bit}_q)"]) > \
                 result["vdda_at_wake_v"] / 2:
             cells |= 1 << bit
     result["cells_wrong_in_sleep"] = bin(cells ^ sequence.written).count("1")
@@ -158,10 +158,12 @@ def figures(waves, sequence=SEQUENCE):
 
 
 def main(argv, sequence=SEQUENCE):
-    if argv:
-        raise SweepError("usage: wake_timing, with no arguments")
+    # --partial reads a sleep that ends before VDDP collapses, which is all that
+    # a short sleep reaches at ss_cold, where the leakage is lowest.
+    if argv not in ([], ["--partial"]):
+        raise SweepError("usage: wake_timing [--partial]")
     waves = read_waves(run_dir() / "sleep_timing_waves.txt", COLUMNS)
-    for key, value in figures(waves, sequence).items():
+    for key, value in figures(waves, sequence, partial=bool(argv)).items():
         print(f"{key} = {value:.6g}")
 
 

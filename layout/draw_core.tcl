@@ -98,6 +98,7 @@ source [file join $here gl_bitcell.tcl]
 source [file join $here gl_array.tcl]
 source [file join $here gl_column.tcl]
 source [file join $here gl_sense.tcl]
+source [file join $here gl_core.tcl]
 
 # -----------------------------------------------------------------------------
 # Cells
@@ -140,5 +141,13 @@ finish gl_column
 load gl_sense
 draw_gl_sense
 finish gl_sense
+
+load gl_column_replica
+draw_gl_column 1
+finish gl_column_replica
+
+load gl_core
+draw_gl_core
+finish gl_core
 
 quit -noprompt

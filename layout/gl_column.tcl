@@ -5,8 +5,11 @@
 # The keeper sits above the vddp rail. In the rows below it the gate contacts
 # face the channel, and a drain that crosses the channel jogs 0.19 um clear of
 # its own gate contact.
+# The replica flag draws the replica column's copy, whose write driver stays
+# off with wd_en and din on vss. Its wd_en rail stops short of both edges, so
+# that the neighbours' rails do not join it.
 
-proc draw_gl_column {} {
+proc draw_gl_column {{replica 0}} {
 
     # -------------------------------------------------------------------------
     # Devices
@@ -98,10 +101,21 @@ proc draw_gl_column {} {
         metal1  2.245 2.34  2.505 2.70 \
         via1    2.275 1.88  2.475 2.08  \
         via1    3.835 1.88  4.035 2.08  \
-        metal2  0.00  1.88  5.00  2.08 \
         via1    2.275 2.425 2.475 2.625 \
         via1    4.28  2.425 4.48  2.625 \
         metal2  2.23  2.425 4.525 2.625
+
+    if {$replica} {
+        # wd_en down to vss, din onto mnd's source
+        lappend wires \
+            metal2  2.18  1.88  4.10  2.08 \
+            metal2  3.835 0.05  4.035 2.08 \
+            via1    3.835 0.10  4.035 0.30 \
+            metal1  0.33  1.59  0.59  2.10
+    } else {
+        lappend wires \
+            metal2  0.00  1.88  5.00  2.08
+    }
 
     paint_all $wires
 
@@ -118,6 +132,15 @@ proc draw_gl_column {} {
         mode   metal1  0.00  6.20  0.20  6.36
         vddp   metal1  0.00  5.07  0.20  5.51
         vss    metal1  0.00  0.00  0.20  0.40
+    }
+    if {$replica} {
+        set tied {}
+        foreach {name layer x1 y1 x2 y2} $ports {
+            if {$name ni {wd_en din}} {
+                lappend tied $name $layer $x1 $y1 $x2 $y2
+            }
+        }
+        set ports $tied
     }
     make_ports $ports
     box 0um 0um 5.00um 6.60um

@@ -61,7 +61,7 @@ def test_sleep_levels_and_state(tmp_path, monkeypatch, capsys):
 def test_sleep_midlevel_bitline_with_vddp_powered(tmp_path, monkeypatch, capsys):
     text = (CASES / "sleep_waves_checker.txt").read_text().splitlines()
     names = text[0].split()
-    vddp, bitline = names.index("v(xm.vddp)"), names.index("v(xm.bl12)")
+    vddp, bitline = names.index("v(xm.vddp)"), names.index("v(xm.xcore.bl12)")
     rows = [text[0]]
     for line in text[1:]:
         fields = line.split()

@@ -67,7 +67,7 @@ def waves(sleep_delay=2.0, wake_high=False, flipped=0, early_row=None, vddp_asle
 
     written = SEQUENCE.written ^ flipped
     for bit in range(16):
-        cell = f"v(xm.xarray.xc5_{bit}_q)"
+        cell = f"v(xm.xcore.xarray_xc5_{bit}_q)"
         if (SEQUENCE.stored[5] >> bit) & 1:
             signals.add(cell, -1, 12, 0.95)
         if (written >> bit) & 1:
@@ -135,6 +135,24 @@ def test_early_wordline(wake_high):
 def test_sleep_too_short_fails():
     with pytest.raises(SweepError, match="too short"):
         figures(vddp_asleep=0.5)
+
+
+def test_partial_sleep_reads_the_words_and_the_rail():
+    result = wake_timing.figures(waves(vddp_asleep=0.9), SEQUENCE, partial=True)
+    assert result["vddp_at_wake_v"] == pytest.approx(0.9)
+    assert result["lost_bits"] == 0
+    assert result["cells_wrong_in_sleep"] == 0
+
+
+def test_partial_flag_and_unknown_argument(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_case(tmp_path / "sleep_timing_waves.txt", waves(vddp_asleep=0.9))
+    with pytest.raises(SweepError, match="too short"):
+        wake_timing.main([], SEQUENCE)
+    wake_timing.main(["--partial"], SEQUENCE)
+    assert "vddp_at_wake_v = 0.9" in capsys.readouterr().out
+    with pytest.raises(SweepError, match="usage"):
+        wake_timing.main(["--partial", "--partial"], SEQUENCE)
 
 
 def test_case_file_and_missing_file(tmp_path, monkeypatch, capsys):

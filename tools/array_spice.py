@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# array_spice.py    writes the array and macro netlists
+# array_spice.py    writes the array, core and macro netlists
 # -----------------------------------------------------------------------------
 import argparse
 from pathlib import Path
@@ -18,6 +18,10 @@ RULE = "* " + "-" * 77
 
 def names(prefix, count=16):
     return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+CORE_PORTS = (f"{names('dq')} {names('q')} rep pre_n wd_en le iso_n mode {names('wl')} "
+              f"{names('w')} {names('wb')} vddp vdda vdd vss")
 
 
 def banner(file_name, description):
@@ -55,6 +59,31 @@ def array():
             out.append(f"xc{row}_{column:<3} bl{column:<3} wl{row:<3} w{row:<3} wb{row:<3} "
                        f"vdda vdd vss gl_bitcell")
     out += [".ends gl_array", ""]
+    return "\n".join(out)
+
+
+def core():
+    out = banner("gl_core.sp", "array with its column periphery")
+    out += continued(f".subckt gl_core {CORE_PORTS}")
+
+    # The drawn core is simulated from its extraction, so this netlist serves
+    # layout-versus-schematic only.
+    out += ["", "* array"]
+    out += continued(f"xarray {names('bl')} rbl {names('wl')} {names('w')} {names('wb')} "
+                     f"vdda vdd vss gl_array")
+
+    out += ["", "* columns, the replica's with its write driver off"]
+    for column in range(COLUMNS):
+        out.append(f"xcol{column:<3} bl{column:<3} pre_n wd_en dq{column:<3} sn{column:<3} "
+                   f"mode vddp vss gl_column")
+    out.append("xcolr   rbl   pre_n vss   vss   rep   mode vddp vss gl_column")
+
+    out += ["", "* sense, the replica's output unused"]
+    for column in range(COLUMNS):
+        out.append(f"xsa{column:<4} bl{column:<3} le  iso_n q{column:<3} sn{column:<3} vddp vss "
+                   f"gl_sense")
+    out.append("xsar    rbl   vss iso_n rnc  rep   vddp vss gl_sense")
+    out += [".ends gl_core", ""]
     return "\n".join(out)
 
 
@@ -100,31 +129,19 @@ def macro():
     out += continued(f"xrows {names('row', 4)} wlr wlw fbo iso iso_n {names('wl')} "
                      f"{names('w')} {names('wb')} vddp vdda vwwl vnw vss gl_rows")
 
-    out += ["", "* array"]
-    out += continued(f"xarray {names('bl')} rbl {names('wl')} {names('w')} {names('wb')} "
-                     f"vdda vdd vss gl_array")
-
-    out += ["", "* columns"]
-    for column in range(COLUMNS):
-        out.append(f"xcol{column:<3} bl{column:<3} pre_n wd_en dq{column:<3} sn{column:<3} "
-                   f"mode vddp vss gl_column")
-    out.append("xcolr   rbl   pre_n vss   vss   rep   mode vddp vss gl_column")
-
-    out += ["", "* sense"]
-    for column in range(COLUMNS):
-        out.append(f"xsa{column:<4} bl{column:<3} le  iso_n q{column:<3} sn{column:<3} vddp vss "
-                   f"gl_sense")
-    out.append("xsar    rbl   vss iso_n rnc  rep   vddp vss gl_sense")
+    out += ["", "* array with its columns and sense"]
+    out += continued(f"xcore {CORE_PORTS} gl_core")
     out += [".ends gl_macro", ""]
     return "\n".join(out)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="cells", help="folder for gl_array.sp and gl_macro.sp")
+    parser.add_argument("--out", default="cells", help="folder for the generated netlists")
     folder = Path(parser.parse_args().out)
     (folder / "gl_array.sp").write_text(array())
     (folder / "gl_replica_column.sp").write_text(replica_column())
+    (folder / "gl_core.sp").write_text(core())
     (folder / "gl_macro.sp").write_text(macro())
 
 

@@ -32,8 +32,8 @@ DPI = 100
 MAX_BYTES = 100_000
 
 SLEEP_DEVICES = ("xmha", "xmhp", "xmcl")
-ACCESS_TRACES = [("CLK", "v(clk)"), ("WL10", "v(xm.wl10)"), ("BL0", "v(xm.bl0)"),
-                 ("RBL", "v(xm.rbl)"), ("LE", "v(xm.le)"), ("DOUT0", "v(dout0)")]
+ACCESS_TRACES = [("CLK", "v(clk)"), ("WL10", "v(xm.wl10)"), ("BL0", "v(xm.xcore.bl0)"),
+                 ("RBL", "v(xm.xcore.rbl)"), ("LE", "v(xm.le)"), ("DOUT0", "v(dout0)")]
 
 
 # -----------------------------------------------------------------------------
@@ -233,13 +233,13 @@ def _readout_columns(name):
     """Columns that readout needs from a macro bench's waveform file."""
     base = ["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
     if name == "access":
-        return base + ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.bl0)", "v(xm.rbl)",
+        return base + ["v(xm.gclk)", "v(xm.wlr)", "v(xm.wl10)", "v(xm.xcore.bl0)", "v(xm.xcore.rbl)",
                        "v(xm.rep)", "v(xm.le)", "v(xm.q0)"]
     words = len(SEQUENCES["sleep"].notes["stored"])
-    return (base + ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.rbl)"]
-            + [f"v(xm.bl{bit})" for bit in range(BITS)]
+    return (base + ["i(vsup)", "i(vwsup)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)", "v(xm.xcore.rbl)"]
+            + [f"v(xm.xcore.bl{bit})" for bit in range(BITS)]
             + [f"@n.xm.xpower.{device}.nsg13_lv_pmos[ids]" for device in SLEEP_DEVICES]
-            + [f"v(xm.xarray.xc{row}_{bit}_q)" for row in range(words) for bit in range(BITS)])
+            + [f"v(xm.xcore.xarray_xc{row}_{bit}_q)" for row in range(words) for bit in range(BITS)])
 
 
 # -----------------------------------------------------------------------------

@@ -18,8 +18,8 @@ timing at the CLK pin and every result at every corner with its run and netlist.
    |                     |                 |                    |
  gl_sequencer (VDDP)   gl_power: sleep latch, clock gate, headers A and P, clamp,
    |   |    |          isolation, DOUT drivers, well switch (VNW)
- gl_rows  phases  ---> gl_array: 16 x 16 gl_bitcell and a gl_replica column
-   |                   gl_column x17 and gl_sense x17 ---> DOUT[15:0]
+ gl_rows  phases  ---> gl_core: gl_array (16 x 16 gl_bitcell and a gl_replica column)
+   |                   over gl_column x17 and gl_sense x17 ---> DOUT[15:0]
 ```
 
 ## Ports
@@ -56,13 +56,15 @@ not timed.
 
 ## Drawn core
 
-The 16 x 16 array with its replica column, and one column's periphery (gl_column and gl_sense), are
-drawn in Magic from the kit's MOS generator by layout/draw_core.tcl. `make layout` writes their GDS
-to build/layout, and signoff/gislatch_core.toml checks them with the kit's DRC deck, LVS and
-extraction. The bitcell is 5.00 x 4.10 um, the array 5,814 um2. The replica column stands between
-data columns 7 and 8. Design notes section 11 gives the floorplan and the extracted loads.
+The 16 x 16 array with its replica column and the periphery of its 17 columns (gl_column and
+gl_sense under each) are drawn in Magic from the kit's MOS generator by layout/draw_core.tcl and
+assembled in gl_core. `make layout` writes their GDS to build/layout, and
+signoff/gislatch_core.toml checks them with the kit's DRC deck, LVS and extraction. Every macro
+bench simulates the extraction of gl_core. The bitcell is 5.00 x 4.10 um, the array 5,814 um2 and
+gl_core 87.45 x 85.30 um. The replica column stands between data columns 7 and 8. Design notes
+section 11 gives the floorplan and the extracted loads.
 
-![Drawn array](doc/gl_array.png)
+![Drawn core](doc/gl_core.png)
 
 ## Model
 
