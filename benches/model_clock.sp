@@ -151,6 +151,10 @@ xsa15   bl15  latch_en iso_n  q15   sn15  vddp  0  gl_sense
 * macro benches start.
 .ic v(iso_n)=0
 
+* The mode shifter of the well switch holds either state, and at ss_cold the
+* operating point found neither, so it starts in the state of the mode.
+.ic v(xpower.xwell.ls_a)={modev > 0 ? 0 : vwwl} v(xpower.xwell.ls_b)={modev > 0 ? vwwl : 0}
+
 * Shunts of 1 pS and 1 TOhm on every node let the operating point converge at
 * 0.7 V at ss_cold and fs_hot, where gmin and source stepping failed without them.
 .option method=gear reltol=5e-4 gshunt=1e-12 rshunt=1e12

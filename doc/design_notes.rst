@@ -136,6 +136,15 @@ iterations, with the same gclk, wlr, latch_en and DOUT edges to the picosecond. 
 gshunt alone still failed, as did gshunt 100 pS, gmin 1e-10 and 50 gmin steps, and both shunts
 together converged through source stepping. The clock run now carries both.
 
+After the mode shifter of the well switch gained its hold pair (section 9.1), the same clock run
+found no operating point at 1.08 V at ss_cold in the clean-clone CI of commit 180ce15. Dynamic
+gmin, true gmin and source stepping failed, with a singular matrix at node q0, and the run stopped
+with 'timestep too small' at node vdd, so model_agreement had no figure there and the model fault
+could not be judged. The hold pair gives the shifter a second latching loop, so the operating
+point has two stable states in each mode. The clock run now preloads ls_a and ls_b of the shifter
+by .ic in the state of its mode, as the macro benches start from the idle macro. With it the run
+converged at ss_cold after dynamic gmin stepping in 2,356 iterations.
+
 A net named le made ngspice's save and wrdata stop with 'PPerror: syntax error', because le parses
 as an operator, and ngspice still exited 0 with no waveform file. The model decks name the latch
 enable latch_en, as read_path.sp does, and the model bench treats 'syntax error' in a log as a

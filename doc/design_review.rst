@@ -439,6 +439,13 @@ Drawing the core and putting its extraction back into the macro found the cases 
        12.7 fF for the three cells apart, and the access at tt and 1.08 V grew from 3.13 to
        3.27 ns.
      - DRC, LVS and extraction of gl_core in gislatch_core, and every macro bench in CI.
+   * - D6
+     - The model's block runs still take the array, column and sense cells extracted apart, while
+       the macro now holds gl_core with its longer bitlines and latch enable, so the model's read
+       access at 1.08 V is 7.7 to 9.0% short of the transistors', against 4.4 to 5.3% before.
+     - low
+     - None yet. The row holds 15%. Block runs on gl_core would remove the offset.
+     - model_agreement at every corner in CI.
 
 
 8. Findings of the review of the drawn core
