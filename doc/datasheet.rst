@@ -232,12 +232,13 @@ mode.
 ------------
 
 VDD and VWWL may come up in either order with SLEEP low. No unselected wordline rises by more than
-77.4 mV during either order in either mode (powerup bench, schematic, ss_cold and ff_hot). The
+79.2 mV during either order in either mode (powerup bench, schematic, ss_cold and ff_hot). The
 well switch keeps VNW on VWWL until VDD is within about 0.39 V of it, so with VWWL first the PMOS
 devices on VWWL see at most 388 mV of forward well bias at ff_hot and 409 mV at ss_cold. With 1 us
-ramps (`make powerup-ramps`) the highest wordline is 63.6 mV. At ss_cold in fast mode with VDD first, 10 mismatch samples
-give a mean plus 3 sigma of 93.2 mV with the bench's 100 ns ramps. The contents of the array are
-undefined after power-up.
+ramps (`make powerup-ramps`) the highest wordline is 63.6 mV. At ss_cold in fast mode with VDD
+first, 10 mismatch samples give a mean plus 3 sigma of 99.4 mV with the bench's 100 ns ramps, so
+the margin there is thin (design notes, section 9.1). The contents of the array are undefined
+after power-up.
 
 4. Timing at the CLK pin
 ========================
@@ -303,15 +304,15 @@ is the registers' own.
      - 0.06 ns
    * - tCQ
      - CLK to DOUT, at VDD 1.08 V in fast mode and 0.76 to 0.84 V in low-power mode
-     - 4.03 ns
-     - 15.60 ns
+     - 4.22 ns
+     - 16.19 ns
    * - tWAKE
      - SLEEP falling to the first rising CLK edge
      - 5 ns
      -
 
 The clock-to-DOUT time at each corner is given in the next table (access and pattern_lp benches,
-core extracted, clean-clone CI of commit 1451d1c).
+core extracted, clean-clone CI of commit 426db37).
 
 .. list-table::
    :header-rows: 1
@@ -320,19 +321,19 @@ core extracted, clean-clone CI of commit 1451d1c).
      - Fast mode at VDD 1.08 V
      - Low-power mode
    * - tt, 25 C
-     - 3.13 ns
-     - 7.55 ns
+     - 3.27 ns
+     - 7.88 ns
    * - ss_cold, 0 C
-     - 4.03 ns
-     - 15.60 ns
+     - 4.22 ns
+     - 16.19 ns
    * - ff_hot, 85 C
-     - 2.53 ns
-     - 4.35 ns
+     - 2.64 ns
+     - 4.54 ns
    * - sf_cold, 0 C
-     - 3.15 ns
-     - 10.06 ns
+     - 3.29 ns
+     - 10.54 ns
    * - fs_hot, 85 C
-     - 3.18 ns
+     - 3.31 ns
      - 7.96 ns
 
 5. Corners
@@ -385,9 +386,9 @@ named vlp, and VWWL is given as vwwl. Mismatch runs draw 40 fixed-seed samples a
 ==========
 
 The table gives every row of the specification and of the project at each corner where it is
-judged. The figures come from the clean-clone CI of commit 1451d1c (`.ci/run`), which gave every
-figure of the CI of commit 164ec3f unchanged and added the sequencer rows. The core's own read SNM
-comes from the gislatch_core sign-off of the same CI. The netlist column says what was simulated:
+judged. The figures come from the clean-clone CI of commit 426db37 (`.ci/run`), the first with the
+macro simulated from gl_core and with the well switch's hold pair. The core's own read SNM comes
+from the gislatch_core sign-off of the CI of commit 1451d1c, whose drawn bitcell is unchanged. The netlist column says what was simulated:
 
 - model: the real-number model, with parameters from block runs at the same corner;
 - schematic: the hand-written netlists, no drawn cell;
@@ -412,7 +413,7 @@ the lowest sample.
      - Note
    * - Read access, fast mode, 1.08 V (access)
      - at most 5 ns
-     - 3.13 / 4.03 / 2.53 / 3.15 / 3.18 ns
+     - 3.27 / 4.22 / 2.64 / 3.29 / 3.31 ns
      - extracted core
      -
    * - Checkerboard then inverse, fast mode, 100 MHz (pattern_fast)
@@ -447,7 +448,7 @@ the lowest sample.
      -
    * - Wake to first correct read (wake)
      - at most 20 ns
-     - 7.57 / 9.00 / 6.92 / 8.20 / 8.25 ns
+     - 7.68 / 9.15 / 6.98 / 8.34 / 8.37 ns
      - extracted core
      -
    * - Bits lost over sleep and wake (wake)
@@ -457,12 +458,12 @@ the lowest sample.
      -
    * - Sleep current, VDD plus VWWL, checkerboard stored (sleep)
      - at most 1 uA
-     - - / - / 0.701 uA / - / -
+     - - / - / 0.705 uA / - / -
      - extracted core
-     - ff_hot only, 0.672 uA from VDD and 0.029 uA from VWWL
+     - ff_hot only, 0.672 uA from VDD and 0.033 uA from VWWL
    * - Active power, 1.2 V, 100 MHz, alternating read and write (power)
      - at most 0.5 mW
-     - 0.278 mW / - / - / - / -
+     - 0.291 mW / - / - / - / -
      - extracted core
      - tt only
    * - Checkerboard then inverse at 0.7 V, stretch (model_pattern)
@@ -472,17 +473,17 @@ the lowest sample.
      - transistor record at tt, ss_cold, ff_hot, fs_hot also 0 (design notes 3.5)
    * - Low-power read access, stretch (pattern_lp)
      - at most 40 ns
-     - 7.55 / 15.60 / 4.35 / 10.06 / 7.96 ns
+     - 7.88 / 16.19 / 4.54 / 10.54 / 8.34 ns
      - extracted core
      -
    * - Model against transistors, read access at 1.08 V (model)
      - at most 15%
-     - 4.76 / 5.34 / 3.36 / 5.15 / 4.37%
+     - 8.72 / 9.03 / 7.65 / 8.68 / 7.80%
      - model and extracted core
      -
    * - Model against transistors, read access at 0.7 V (model_pattern)
      - at most 15%
-     - 1.68 / 2.58 / 0.59 / 0.97 / 1.84%
+     - 5.49 / 7.21 / 2.75 / 5.23 / 6.00%
      - model and extracted core
      -
    * - Fast-mode write of 1 at 1.08 V, 40 samples (write_fast)
@@ -527,7 +528,7 @@ the lowest sample.
      - lowest sample, ss_cold and sf_cold
    * - Highest unselected wordline at power-up, either rail order and mode (powerup)
      - at most 100 mV
-     - - / 77.4 / 55.6 / - / - mV
+     - - / 79.2 / 56.3 / - / - mV
      - schematic
      - ss_cold and ff_hot
    * - SLEEP 0.5 to 4 ns after a write edge (sleep_timing)
@@ -642,7 +643,7 @@ both sweeps lie on one curve and the two margins add up to VDD.
    Write trip, tt, VDD 0.76 V.
 
 The access waveform is the read of a 0 from word 10 in fast mode at tt and 1.08 V (access bench,
-3.13 ns). From the CLK pin gclk rises at 0.18 ns, the wordline at 1.46 ns, the bitline crosses half
+3.13 ns, drawn before the core was assembled in gl_core, which reads in 3.27 ns). From the CLK pin gclk rises at 0.18 ns, the wordline at 1.46 ns, the bitline crosses half
 the supply at 1.98 ns, the replica bitline at 2.10 ns, le at 2.60 ns and DOUT at 3.13 ns.
 
 .. figure:: access.png
@@ -650,9 +651,9 @@ the supply at 1.98 ns, the replica bitline at 2.10 ns, le at 2.60 ns and DOUT at
 
    Fast-mode read of a 0, tt, VDD 1.08 V.
 
-The sleep current at ff_hot and 1.32 V with a checkerboard stored is 0.701 uA (sleep bench). Of
-it 504 nA flows into VDDA through header A and the clamp, 89 nA through header P, 78 nA into the
-always-on logic and 29 nA from VWWL. VDDA settles at 0.934 V and VDDP at 0.028 V.
+The sleep current at ff_hot and 1.32 V with a checkerboard stored is 0.705 uA (sleep bench, CI of
+commit 426db37). Of it 504 nA flows into VDDA through header A and the clamp, 89 nA through header
+P, 78 nA into the always-on logic and 33 nA from VWWL. VDDA settles at 0.934 V and VDDP at 0.028 V.
 
 .. figure:: sleep_current.png
    :width: 70%

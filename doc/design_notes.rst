@@ -842,6 +842,14 @@ function_lowpower failed and gislatch ended SIGNOFF FAIL, with the other 27 spec
 three faults caught, in 6,673 s. At 42 ms the same run takes about 67 minutes. That CI is not a
 clean measurement, and the next CI must run on an otherwise idle machine.
 
+The clean-clone CI of commit 180ce15, the first with gl_core in the macro, ran on an idle machine
+in 5,423 s and failed only model_agreement at ss_cold (section 2), so the model fault could not be
+judged. The clean-clone CI of commit 426db37 passed both configurations, with 28 of 28 spec items
+met and the three faults of gislatch caught, in 5,162 s (86 minutes) with 749 runs and 572.9
+CPU-minutes. pattern_lp took 276.8 CPU-minutes, its longest run 3,481 s at ss_cold (96,113
+iterations, 36 ms an iteration). One hand run of the powerup bench with 10 samples ran beside the
+first 20 minutes of it.
+
 3.5 The 0.7 V pattern
 ---------------------
 
@@ -2401,7 +2409,20 @@ The tightest case of powerup_wordline, ss_cold in fast mode with VDD first, was 
 fixed-seed mismatch samples (`signoff sim signoff/gislatch.toml powerup --corner ss_cold --at
 vdd_first=1 --samples 10`, schematic, about 109 CPU-seconds a run). The highest unselected
 wordline was 73.95 to 90.81 mV, mean 80.03 mV and sigma 4.40 mV, so mean plus 3 sigma is 93.2 mV
-against the 100 mV of the row. The low-power case was not sampled.
+against the 100 mV of the row. The low-power case was not sampled. That run was made before the
+well switch gained its hold pair. With the pair the nominal figure of this case is 79.19 mV (CI of
+commit 180ce15), and the same 10 samples gave 78.14 to 97.91 mV, mean 81.72 mV and sigma 5.89 mV,
+so mean plus 3 sigma is 99.40 mV, 0.6 mV inside the row (`signoff sim signoff/gislatch.toml powerup
+--corner ss_cold --at vdd_first=1 --at fast=1 --samples 10`, schematic). The highest sample is row
+0 at 79.2 ns, 5 ns later than the others. The 4 um gate of xlph on VDD couples the VDD ramp into
+ls_a, which slows xswd and therefore VNW and the hold-down detector that follows it.
+
+In a copy of the tree the pair was put in the other order, xlph next to VWWL and xlpc next to
+ls_a, so that the VDD ramp couples into the inner node of the stack and not into ls_a. That gave
+77.13 mV nominal and 76.83 to 92.70 mV over the same 10 samples, mean 79.84 mV and sigma 4.81 mV,
+so mean plus 3 sigma is 94.28 mV. With VWWL first in fast mode at ff_hot the forward well bias was
+390 mV and well_inject 0.011 uA, as with the pair as built. This order is not yet in
+cells/gl_power.sp, because no clean-clone CI of it has run.
 
 The bench's stop time follows its ramp (.csparam tstop), so `make powerup-ramps` runs the rows'
 eight cases with 1 us ramps, ten times the bench's, at ss_cold and ff_hot (schematic, with the
@@ -2440,7 +2461,7 @@ beside other runs. The table sets the highest unselected wordline and the well b
      - 28.26 mV
      - 152 mV, 0.18 nA
 
-The highest wordline fell from 77.37 to 63.57 mV in the tightest case, because it is coupled in
+The highest wordline fell from 79.19 mV (100 ns ramps, CI of commit 180ce15) to 63.57 mV in the tightest case, because it is coupled in
 while the rails move and a slower ramp moves them more slowly. The well bias with VWWL first in
 fast mode at ff_hot rose from 388 to 452 mV, and its injected charge from 1.1e-4 to 1.7e-3 pC,
 still four decades below the charge before the change to the switch, because the slower ramp
@@ -3164,7 +3185,13 @@ The clean-clone CI of commit 76b2e26 gave the same figures but at ss_cold, where
 access moved from 3.722 to 3.721 ns once the clock run carried its shunts, and the error from 5.31
 to 5.34%. The model is 3 to 6% fast at every corner. It times the bitline fall from the wordline at vdd/2,
 while the cell current still grows as the wordline rises, and the replica edge of the clock run
-comes from a bench buffer. About two thirds of the CPU time is the transistor read, and about half
+comes from a bench buffer.
+
+Since the macro holds gl_core, the transistor read carries the longer drawn bitlines and latch
+enable, while the block runs still take the array, column and sense cells extracted apart. In the
+clean-clone CI of commit 180ce15 the error grew to 8.72% at tt, 7.65% at ff_hot, 8.68% at sf_cold
+and 7.80% at fs_hot, and a run by hand at ss_cold with the clock run's .ic (section 2) gave 9.03%.
+At 0.7 V the model_pattern error grew to 2.75 to 7.21%. Both rows still hold 15%. About two thirds of the CPU time is the transistor read, and about half
 of that is its operating point, which ngspice reaches only by gmin stepping.
 
 In low-power mode the same block runs at 0.76 V and ss_cold gave a model access of 14.63 ns against

@@ -381,6 +381,15 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - None. The sleep current row is at ff_hot, where VDDP collapses to 0.03 V.
      - The SLEEP timing rows at ss_cold with a 20 us sleep, read without the collapse check
        (`make sleep-timing-cold`, design notes, section 9.2): 0 lost bits in all five variants.
+   * - K5
+     - The well switch's hold pair (xlph on VDD next to ls_a) couples the VDD ramp into ls_a, so
+       with VDD first in fast mode at ss_cold VNW and the wordline hold-down lag. The highest
+       unselected wordline rose from 77.37 to 79.19 mV, and over 10 mismatch samples mean plus
+       3 sigma rose from 93.2 to 99.40 mV against 100 mV.
+     - medium
+     - The pair in the other order (xlpc next to ls_a) gave 77.13 mV and 94.28 mV in a copy, with
+       the same well bias at ff_hot. It is not yet in the netlist.
+     - powerup_wordline in CI (nominal), and the 10-sample run by hand (design notes, section 9.1).
 
 7. Findings of the drawn core
 =============================
