@@ -234,7 +234,7 @@ mode.
 VDD and VWWL may come up in either order with SLEEP low. No unselected wordline rises by more than
 79.2 mV during either order in either mode (powerup bench, schematic, ss_cold and ff_hot). The
 well switch keeps VNW on VWWL until VDD is within about 0.39 V of it, so with VWWL first the PMOS
-devices on VWWL see at most 388 mV of forward well bias at ff_hot and 409 mV at ss_cold. With 1 us
+devices on VWWL see at most 388 mV of forward well bias at ff_hot (452 mV with 1 us ramps) and 409 mV at ss_cold. With 1 us
 ramps (`make powerup-ramps`) the highest wordline is 63.6 mV. At ss_cold in fast mode with VDD
 first, 10 mismatch samples give a mean plus 3 sigma of 99.4 mV with the bench's 100 ns ramps, so
 the margin there is thin (design notes, section 9.1). The contents of the array are undefined
