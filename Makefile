@@ -13,7 +13,7 @@ CROSSING_CORES  ?= 1
 
 GENERATED := cells/gl_array.sp cells/gl_replica_column.sp cells/gl_core.sp cells/gl_macro.sp \
              cells/gl_sequencer.sp benches/pattern_fast.sp benches/pattern_lp.sp benches/access.sp \
-             benches/power.sp benches/wake.sp benches/sleep.sp benches/sleep_ones.sp \
+             benches/power.sp benches/wake.sp benches/wake_first.sp benches/sleep.sp benches/sleep_ones.sp \
              benches/hold_fast.sp benches/hold_lp.sp benches/sleep_timing.sp \
              benches/model_read.sp benches/model_read_lp.sp
 

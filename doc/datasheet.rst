@@ -224,8 +224,12 @@ and header A is off, so the array is held by the diode-connected clamp at about 
 DOUT is driven low.
 
 When SLEEP falls (CLK low and stopped), both headers turn on, VDDP ramps, the sequencer leaves
-reset, and isolation is released. The first access may start at the first rising CLK edge 5 ns
-after SLEEP falls. DOUT stays low from the wake until the first read. Sleep is entered from fast
+reset, and isolation is released. The first access may start at the first rising CLK edge that
+comes tWAKE (7 ns) or more after SLEEP falls. Isolation is released latest with slow transistors
+at 85 C and 1.08 V: 4.55 ns after SLEEP falls, and 4.17 to 5.00 ns over 10 mismatch samples
+(wake_first bench and a hand run of the same wake, extracted core, design notes section 2). An
+edge less than about 0.4 ns after the release starts no access. DOUT stays low from the wake
+until the first read. Sleep is entered from fast
 mode.
 
 3.5 Power-up
@@ -307,8 +311,8 @@ is the registers' own.
      - 4.22 ns
      - 16.19 ns
    * - tWAKE
-     - SLEEP falling to the first rising CLK edge
-     - 5 ns
+     - SLEEP falling to the first rising CLK edge, at least
+     - 7 ns
      -
 
 The clock-to-DOUT time at each corner is given in the next table (access and pattern_lp benches,
@@ -446,11 +450,11 @@ the lowest sample.
      - 375.5 / 385.6 / 373.7 / 329.6 / 422.4 mV
      - schematic
      -
-   * - Wake to first correct read (wake)
+   * - Wake to first correct read, first edge at tWAKE (wake)
      - at most 20 ns
-     - 7.68 / 9.15 / 6.98 / 8.34 / 8.37 ns
+     - 9.68 / 11.14 / 8.98 / 10.34 / 10.37 ns
      - extracted core
-     -
+     - `signoff sim` of the wake bench at each corner; 11.24 ns at ss and 85 C (wake_first)
    * - Bits lost over sleep and wake (wake)
      - 0 bits
      - 0 / 0 / 0 / 0 / 0
@@ -516,6 +520,11 @@ the lowest sample.
      - 0 / 0 / 0 / 0 / 0
      - extracted core
      -
+   * - Read at the first CLK edge, tWAKE after SLEEP falls, ss and 85 C, 1.08 V (wake_first)
+     - 0 bits
+     - - / 0 / - / - / -
+     - extracted core
+     - ss_cold's supplies and passives at 85 C, `signoff sim` of wake_first
    * - Latch enable after the slowest data column, fast mode, 40 samples (read_path)
      - at least 0 ns
      - - / 0.51 / - / 0.42 / - ns
@@ -544,7 +553,7 @@ the lowest sample.
      - fs_hot in CI. 0 bits and 0 wordlines at ss_cold (`make sleep-timing-cold`)
    * - Sequencer testbench around the model, both modes, sleep and wake (sequencer_bench)
      - 0 checks
-     - 0 of 8,015
+     - 0 of 8,017
      - gate netlist, typical Liberty delays
      - Verilator, no corner applies
    * - Sequencer reset, unknown outputs (sequencer_reset)

@@ -153,6 +153,21 @@ failed run.
 Icarus 13 gave wrong counts for x += $countones(a ^ b) in the model's testbenches (9 for a zero
 difference). The testbenches count wrong bits in a loop.
 
+The datasheet let the first access start at the first rising CLK edge 5 ns after SLEEP falls,
+which the wake bench had shown at the five locked corners only. The isolation hold-off of gl_power
+(xmpd1, 0.15/1 um, charging the gate capacitor xmcd1) is slowest with slow PMOS when hot: at ss,
+85 C and 1.08 V iso_n rises 4.55 ns after SLEEP falls, 0.47 ns before that edge. An edge that
+comes too soon after the release falls in the reset recovery of the sequencer's registers and
+starts no access: with the edge at 4.75 ns the first read returned 0x0000 (8 bit errors) and the
+second read was right (wake_first bench, ss_cold at 85 C). In these runs an edge 0.36 ns or less
+after the release started no access, and one 0.47 ns or more after it read right. Over 10
+fixed-seed mismatch samples at that corner, with all ones stored in word 6 and read first, iso_n
+rose 4.17 to 5.00 ns after SLEEP fell (mean 4.59 ns, sigma 0.26 ns), and 5 of the 10 samples lost
+the first read with the edge at 5 ns. The circuit is unchanged. tWAKE is now 7 ns, 1.2 ns past
+the mean plus 3 sigma of the release (5.36 ns) and the 0.47 ns that the nominal run needed after
+it; at 7 ns all 10 samples read right, iso_n rising at least 2.03 ns before the edge. The wake decks take their first edge at
+tWAKE, and the project row wake_first_read_ss_hot holds the first read at ss and 85 C (section 6).
+
 3. Simulation cost
 ==================
 
@@ -1334,9 +1349,13 @@ and no sense stage is powered at a middle level. Header A's off current (24 nA) 
 the array's, so the clamp sets VDDA. The checkerboard remains the worst stored data, 31% under
 the limit. The sleep run costs 22 s of CPU (255 iterations).
 
-The wake deck stores a checkerboard, so every DOUT bit toggles on every read. SLEEP falls at 40 ns
-with CLK low, the first rising edge comes 5 ns later and the 16 words are read at 100 MHz. The
-table gives each step from SLEEP fall (schematic, wake bench).
+The wake deck stores a checkerboard, so every DOUT bit toggles on every read. SLEEP falls 13 ns
+into the run with CLK low, the first rising edge comes tWAKE = 7 ns later (the deck's parameter
+twake) and the 16 words are read at 100 MHz. VDDA starts settled from the operating point, so the
+13 ns of sleep before the fall are enough to print its slope, taken from 2 ns to 1 ns before the
+fall. The wake_first deck is the same deck with the first two reads only. The table gives each step
+from SLEEP fall at the pins (`signoff sim signoff/gislatch.toml wake`, and wake_first for ss and
+85 C, ss_cold with its temperature at 85 C; gl_core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1344,28 +1363,71 @@ table gives each step from SLEEP fall (schematic, wake bench).
    * - Step
      - tt
      - ss_cold
+     - ss, 85 C
+     - ff_hot
+     - sf_cold
+     - fs_hot
    * - VDDA at SLEEP fall
-     - 0.913 V
+     - 0.914 V
      - 0.769 V
+     - 0.809 V
+     - 0.934 V
+     - 0.840 V
+     - 0.682 V
    * - VDDP at 90%
-     - 1.37 ns
-     - 1.85 ns
+     - 1.47 ns
+     - 2.05 ns
+     - 2.19 ns
+     - 1.18 ns
+     - 1.79 ns
+     - 1.86 ns
    * - Isolation released (iso_n)
-     - 2.68 ns
-     - 3.86 ns
+     - 2.76 ns
+     - 4.00 ns
+     - 4.55 ns
+     - 2.34 ns
+     - 3.01 ns
+     - 3.91 ns
+   * - First CLK edge, tWAKE
+     - 7.02 ns
+     - 7.02 ns
+     - 7.03 ns
+     - 7.02 ns
+     - 7.02 ns
+     - 7.02 ns
    * - First gclk edge
-     - 5.31 ns
-     - 5.44 ns
+     - 7.16 ns
+     - 7.25 ns
+     - 7.25 ns
+     - 7.13 ns
+     - 7.19 ns
+     - 7.22 ns
    * - First wordline
-     - 6.43 ns
-     - 7.17 ns
+     - 8.26 ns
+     - 8.83 ns
+     - 8.90 ns
+     - 7.95 ns
+     - 8.52 ns
+     - 8.60 ns
    * - First correct read, t_wake_ns
-     - 7.52 ns
-     - 8.97 ns
-   * - Lost bits
+     - 9.68 ns
+     - 11.14 ns
+     - 11.24 ns
+     - 8.98 ns
+     - 10.34 ns
+     - 10.37 ns
+   * - Bits lost over sleep and wake
+     - 0
+     - 0
+     - 0 (two reads)
+     - 0
      - 0
      - 0
    * - DOUT pulses before the first read
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
 
@@ -1373,8 +1435,17 @@ The wake deck uses trap, because gear stalled at tt three times at exactly 120.7
 clock edge of the eighth read, with NaN in the Newton iterate (section 3.1). At ss_cold trap and gear
 agree within 0.08 ns on every step (t_wake 8.97 against 8.89 ns). A 1 pS shunt on every node
 (gshunt) lets the operating point converge at ss_cold, where the collapsed VDDP leaves nodes with
-no conductance, and it lowers VDDA at the wake by 6 mV at tt. A wake run costs 6 to 7 CPU minutes
-(12,400 to 14,000 iterations).
+no conductance, and it lowers VDDA at the wake by 6 mV at tt.
+
+The five wake runs and the wake_first run share the wake row of the run budget, 50 CPU-minutes.
+The deck first ran 40 ns of sleep before the fall, which took 810 transient iterations at ss and
+85 C, against 314 for 15 ns (deck stopped early, by hand), so the 13 ns stretch saves about 500
+iterations a run and changed no figure (t_wake 9.2658 ns in both decks with the edge at 5 ns).
+Before its first run wake_first was estimated at the operating point's 400 iterations, 300 for the
+sleep stretch and about 900 for the wake and each of its two reads, 2,600 iterations or 1.8
+CPU-minutes at the slow rate of 42 ms; it took 2,365 iterations (104 s). The five wake runs took
+11,603 to 13,332 iterations (62,071 in all, 385 to 434 s), so the six runs come to 64,436
+iterations, 45.1 CPU-minutes at 42 ms.
 
 The output latches are preset during isolation. A 0.3 um PMOS in each gl_sense pulls the store
 node to VDDP while iso_n is low, which beats the 0.15 um feedback stack, so q is low when isolation
@@ -1859,8 +1930,7 @@ currents are those of gl_power alone.
 Every current is within its part of the sleep budget of the architecture (section 6), which
 allows 90 nA for header P, 100 nA for the VWWL side (58 nA at most here, header and rows_sleep
 together) and 120 nA for the always-on cells, and header P drops at most 4.4% at 2 mA. Isolation
-is released 0.88 to 1.87 ns after VDDP reaches 95% and before the first clock edge 5 ns after SLEEP
-falls. The 22.7 nA on VWWL at ff_hot_vwwl_high is the well-switch current of section 5, and the
+is released 0.88 to 1.87 ns after VDDP reaches 95% and less than 5 ns after SLEEP falls. The 22.7 nA on VWWL at ff_hot_vwwl_high is the well-switch current of section 5, and the
 -1.5 nA at ff_hot_vdd_high flows into VWWL, which is then the lower rail. At ff_hot_low the clamp
 holds VDDA at 0.765 V in sleep, 0.23 V below its level at 1.32 V, with the array at its leakiest.
 The wake bench, which shows retention, was not run there. At every ss corner, ss_cold_bcs
@@ -2475,13 +2545,14 @@ tools/sleep_spice.py from the sequence in gislatch.wake_timing, and the same mod
 waveforms. The run starts awake from the operating point with a checkerboard preloaded by .ic, and
 writes 0x5555 to word 5, which flips every bit, at the rising edge at 10 ns. SLEEP rises
 sleep_delay after that edge, CLK stops low, and SLEEP falls 20 us later, when VDDP has collapsed
-to 0.02 V at fs_hot. Word 5 and its neighbour, word 4, are then read at the first two legal edges,
+to 0.02 V at fs_hot. Word 5 and its neighbour, word 4, are then read at the bench's first two edges,
 each with the complement of its expected word on DIN. With wake_high = 1 the host raises CLK 2.5 ns
 before SLEEP falls and lowers it 2.5 ns after, so SLEEP falls while CLK is high. The wake then
-starts at that falling edge, and the first legal edge comes 5 ns later.
+starts at that falling edge. The bench's first edge comes 5 ns after the wake starts, 2 ns before
+tWAKE (datasheet section 4), so its reads come earlier than a host may start them.
 
 The readout counts lost bits in the two reads, where a read whose wordline never rose counts all
-16, and the wordlines that cross VDD/2 between SLEEP fall and the first legal edge. It fails when
+16, and the wordlines that cross VDD/2 between SLEEP fall and the bench's first edge. It fails when
 VDDP is above a tenth of VDD at SLEEP fall, because the sleep would then not test the collapsed
 state.
 
@@ -2493,9 +2564,9 @@ sleep_fall_clock_high and sleep_fall_clock_high_wordlines hold them at 0.
 
    * - Variant
      - Lost bits
-     - Wordlines before the first legal edge
+     - Wordlines before the first edge
      - Isolation released after SLEEP fall
-     - First legal edge after SLEEP fall
+     - First edge after SLEEP fall
    * - SLEEP 0.5 ns after the write edge
      - 0
      - 0
@@ -2531,7 +2602,7 @@ edge, so the four delays gave the same sleep entry. In the run with sleep_delay 
 wordline rose 2.1 ns after the edge and every cell of word 5 had flipped 2.4 ns after it, while
 isolation came 0.8 ns after the falling edge, 5.8 ns after the rising one. At 100 MHz the write
 therefore finishes 3.4 ns before isolation. With SLEEP falling while CLK was high, isolation was
-released 6.37 ns after SLEEP fell and the first legal edge came at 7.52 ns, so the clock gate held
+released 6.37 ns after SLEEP fell and the first edge came at 7.52 ns, so the clock gate held
 the clock and no wordline rose early (the highest wordline before that edge was 4 mV).
 
 Two things were seen on the way. At sleep entry VDDP rose above VDD, to 1.123 V at fs_hot and
@@ -2542,14 +2613,14 @@ gate turning off is the likely source. The p+ drain of header P is then forward-
 cannot collapse it there, and the rows run at fs_hot only. At ss_cold the bench ran outside the
 rows with the legal sleep entry, once with a 1 us and once with a 400 us sleep, and both reads
 were correct when read by the same functions with the collapse check left out. Isolation was
-released 3.99 ns after SLEEP fell there, 1.0 ns before the first legal edge.
+released 3.99 ns after SLEEP fell there, 1.0 ns before the bench's first edge.
 
 The rows' five timings were then run at ss_cold with the 20 us sleep and read with
 `wake_timing --partial`, which leaves out the collapse check and reports VDDP at SLEEP fall
 (`make sleep-timing-cold`, the sleep_timing_partial bench of tools/records.toml, schematic with
 gl_core extracted). At ss_cold the write is slowest, and a sleep this short tests whether SLEEP
 cuts a write short, though not the collapsed state. The table gives the figures. No wordline rose
-during the sleep, and the highest before the first legal edge was 1.02 mV.
+during the sleep, and the highest before the first edge was 1.02 mV.
 
 .. list-table::
    :header-rows: 1
@@ -2559,7 +2630,7 @@ during the sleep, and the highest before the first legal edge was 1.02 mV.
      - Cells wrong in sleep
      - VDDP and VDDA at SLEEP fall
      - Isolation released
-     - First legal edge
+     - First edge
    * - SLEEP 0.5, 1, 2 and 4 ns after the write edge
      - 0
      - 0
@@ -3305,10 +3376,10 @@ is read back after the wake. The checks are:
   and low in sleep and from the wake until the first read;
 - setup and hold of every register.
 
-In `signoff sim signoff/gislatch.toml sequencer_bench --corner tt` the bench made 8,015 checks
+In `signoff sim signoff/gislatch.toml sequencer_bench --corner tt` the bench made 8,017 checks
 and 75 reads with no failure. The smallest orderings were 0.457 ns fast and 1.248 ns low-power
 (precharge off before the wordline), 0.552 and 1.444 ns (feedback open), 0.585 and 1.414 ns
-(feedback closed), 1.0 and 5.339 ns (write driver released) and 0.783 and 5.557 ns (precharge
+(feedback closed), 0.703 and 5.339 ns (write driver released) and 0.783 and 5.557 ns (precharge
 started). The run takes about 28 CPU-seconds, 1.3 s of it simulation and the rest the Verilator
 build.
 
@@ -3381,7 +3452,7 @@ in flow/gl_sequencer/constraint.sdc and are given below.
      - self-timed return, 0.45 ns from rep to le at ss_cold (section 11.4)
    * - rst_n
      - 1.0 ns to every register, no removal check
-     - iso_n rises 1.58 ns before the first edge at ss_cold (wake bench)
+     - iso_n rises 2.48 ns before the first edge at tWAKE at ss and 85 C (wake_first bench)
    * - MODE
      - case analysis 1
      - static pin, fast mode timed

@@ -390,6 +390,12 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - The pair in the other order (xlpc next to ls_a) gave 77.13 mV and 94.28 mV in a copy, with
        the same well bias at ff_hot. It is not yet in the netlist.
      - powerup_wordline in CI (nominal), and the 10-sample run by hand (design notes, section 9.1).
+   * - K6
+     - At ss, 85 C and 1.08 V, isolation ends 0.47 ns before a first edge 5 ns after SLEEP
+       falls; 5 of 10 mismatch samples lose that read.
+     - high
+     - tWAKE is 7 ns.
+     - wake_first_read_ss_hot in CI.
 
 7. Findings of the drawn core
 =============================

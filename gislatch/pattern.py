@@ -8,6 +8,7 @@ BITS = 16
 CHECKER = 0x5555
 MASK = (1 << BITS) - 1
 HOLD_NS = 0.15          # input hold at the CLK pin
+TWAKE_NS = 7.0          # SLEEP falling to the first rising CLK edge, tWAKE of the datasheet
 
 
 @dataclass(frozen=True)
@@ -144,12 +145,19 @@ def power():
                     notes={"measure_from_cycle": 4})
 
 
-def wake():
-    # asleep from the operating point on; SLEEP falls with CLK low and the reads follow
+def wake(name="wake", reads=WORDS):
+    # Asleep from the operating point on; SLEEP falls with CLK low, tWAKE before the first
+    # read, and the reads follow. The deck's parameter twake moves the SLEEP fall. VDDA
+    # starts settled, so a short quiet stretch before the wake shows its slope.
     words = [checkerboard(a) for a in range(WORDS)]
-    cycles = [Cycle("read", a) for a in range(WORDS)]
-    return Sequence("wake", 10.0, cycles, first_edge_ns=45.0, sleep_fall_ns=40.0,
-                    tmax_ns=0.1, notes={"stored": words, "slope_from_ns": 10.0})
+    cycles = [Cycle("read", a) for a in range(reads)]
+    return Sequence(name, 10.0, cycles, first_edge_ns=20.0, sleep_fall_ns=20.0 - TWAKE_NS,
+                    tmax_ns=0.1, notes={"stored": words, "slope_from_ns": 2.0})
+
+
+def wake_first():
+    # the first two reads of the wake, for a corner where only the first edge is in question
+    return wake("wake_first", reads=2)
 
 
 def sleep():
@@ -197,5 +205,6 @@ def model_read_lp():
                     fine_ns=0.5, fine_for_ns=4.0, notes={"stored": {10: CHECKER}})
 
 
-SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(), sleep(),
-                                 hold_fast(), hold_lp(), model_read(), model_read_lp())}
+SEQUENCES = {s.name: s for s in (pattern_fast(), pattern_lp(), access(), power(), wake(),
+                                 wake_first(), sleep(), hold_fast(), hold_lp(), model_read(),
+                                 model_read_lp())}

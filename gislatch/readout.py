@@ -290,32 +290,28 @@ def sleep(waves):
     return figures
 
 
-def wake(waves):
-    sequence = SEQUENCES["wake"]
+def wake(waves, name="wake"):
+    sequence = SEQUENCES[name]
     stored = sequence.notes["stored"]
     time = waves["time"]
     period = sequence.period_ns * NS
     vdd = supply_level(waves, 0.0)
 
     falls = crossings(time, waves["v(sleep)"], vdd / 2, rising=False)
-    fall = first_after(falls, (sequence.sleep_fall_ns - 1) * NS)
+    # SLEEP is high from the operating point on, so its first fall is the wake; the deck's
+    # twake sets when it comes
+    fall = first_after(falls, 0.0)
     if fall is None:
         raise SweepError("SLEEP never falls")
-    keep = (time >= sequence.notes["slope_from_ns"] * NS) & (time < fall)
+    if fall < (sequence.notes["slope_from_ns"] + 2) * NS:
+        raise SweepError("SLEEP falls before the window of the VDDA slope")
+    # the window ends 1 ns before the fall, clear of the SLEEP edge
+    keep = (time >= sequence.notes["slope_from_ns"] * NS) & (time < fall - 1 * NS)
     if np.count_nonzero(keep) < 3:
         raise SweepError("too few points before the wake for the VDDA slope")
     slope = np.polyfit(time[keep], waves["v(xm.vdda)"][keep], 1)[0]
     figures = {"vdda_at_wake_v": float(np.interp(fall, time, waves["v(xm.vdda)"])),
                "vdda_slope_mv_us": slope * 1e-3}
-
-    # steps of the wake, from SLEEP fall
-    steps = [("vddp90", "v(xm.vddp)", 0.9 * vdd), ("iso_release", "v(xm.iso_n)", vdd / 2),
-             ("gclk", "v(xm.gclk)", vdd / 2), ("wl", "v(xm.wl0)", vdd / 2)]
-    for label, column, level in steps:
-        found = first_after(crossings(time, waves[column], level, rising=True), fall)
-        if found is None:
-            raise SweepError(f"step {label} never rose after SLEEP fell")
-        figures[f"t_{label}_ns"] = (found - fall) / NS
 
     # every word read back against the stored data
     lost = 0
@@ -327,6 +323,9 @@ def wake(waves):
         word = word_at(waves, sample, vdd)
         wrong = bin(word ^ expected).count("1")
         lost += wrong
+        if not index:
+            figures["t_first_edge_ns"] = (edge - fall) / NS
+            figures["first_read_errors"] = wrong
         if wrong or settled is not None:
             continue
         # a read that toggles no bit is taken as settled at its sampling time
@@ -340,6 +339,20 @@ def wake(waves):
             settled = sample
     if settled is None:
         raise SweepError("no read after wake is correct")
+
+    # steps of the wake, from SLEEP fall; wl0 is the wordline of the first read, which
+    # never rises when the first edge starts no access
+    steps = [("vddp90", "v(xm.vddp)", 0.9 * vdd), ("iso_release", "v(xm.iso_n)", vdd / 2),
+             ("gclk", "v(xm.gclk)", vdd / 2), ("wl", "v(xm.wl0)", vdd / 2)]
+    for label, column, level in steps:
+        found = first_after(crossings(time, waves[column], level, rising=True), fall)
+        if found is None and label == "wl" and figures["first_read_errors"]:
+            print("readout: the first read's wordline never rose, so t_wl_ns is not given",
+                  file=sys.stderr)
+            continue
+        if found is None:
+            raise SweepError(f"step {label} never rose after SLEEP fell")
+        figures[f"t_{label}_ns"] = (found - fall) / NS
     figures["t_wake_ns"] = (settled - fall) / NS
     figures["lost_bits"] = lost
 
@@ -372,6 +385,7 @@ def main(argv):
         + [f"v(xm.xcore.xarray_xc{row}_{bit}_q)" for row in range(len(SEQUENCES["sleep"].notes["stored"]))
            for bit in range(BITS)],
         "wake": ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"],
+        "wake_first": ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"],
     }.get(name, [])
     names = ["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)] + columns
     waves = read_waves(run_dir() / f"{name}_waves.txt", names)
@@ -379,8 +393,10 @@ def main(argv):
         figures = pattern(name, waves)
     elif name.startswith("hold"):
         figures = hold(name, waves)
+    elif name.startswith("wake"):
+        figures = wake(waves, name)
     else:
-        figures = {"access": access, "power": power, "sleep": sleep, "wake": wake}[name](waves)
+        figures = {"access": access, "power": power, "sleep": sleep}[name](waves)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

@@ -24,7 +24,7 @@ class SleepTiming:
     # after 400 us, so the sleep is as long as the hot corner needs and no longer.
     wake_ns: float = 20015.0            # SLEEP fall
     wake_high_ns: float = 2.5           # CLK high on either side of SLEEP fall, when asked
-    settle_ns: float = 5.0              # first legal edge after the wake starts
+    settle_ns: float = 5.0              # first edge after the wake starts, 2 ns before tWAKE
     edge_ns: float = 0.1
     tmax_ns: float = 500.0
     grid_ns: float = 0.1
@@ -80,8 +80,9 @@ def sleep_edges(waves, vdd):
 def legal_edges(waves, fall, vdd, settle):
     """The wake starts at SLEEP fall, or at the next CLK fall if CLK is high then.
 
-    The first legal rising edge is the first one settle or more after that, and the
-    reads are taken at it and at the next one.
+    The bench's first rising edge is the first one settle or more after that, and the
+    reads are taken at it and at the next one. settle is shorter than tWAKE, so the
+    reads come earlier than a host may start them.
     """
     time = waves["time"]
     clock = waves["v(clk)"]

@@ -171,7 +171,7 @@ module gl_sequencer_tb;
     endtask
 
     // CLK stops low, SLEEP rises and falls with it stopped, and the first
-    // edge comes at least 5 ns after SLEEP falls.
+    // edge comes tWAKE (7 ns) or more after SLEEP falls.
     task automatic sleep_and_wake(input real length);
         en = 1'b0;
         #(0.5 * gl_macro_timing::period - HOST_DELAY);
@@ -183,7 +183,7 @@ module gl_sequencer_tb;
         dout_held_low = 1'b1;
         #(length);
         sleep = 1'b0;
-        #(5.0);
+        #(7.0);
     endtask
 
     function automatic logic [15:0] word(input int address, input int pass);

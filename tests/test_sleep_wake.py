@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gislatch import readout
+from gislatch import pattern, readout
 from gislatch.sweep import SweepError
 
 CASES = Path(__file__).parent / "cases"
@@ -88,6 +88,47 @@ def test_wake_steps_from_sleep_fall(tmp_path, monkeypatch, capsys):
     assert figures["t_wake_ns"] == pytest.approx(8.0, abs=1e-3)
     assert figures["lost_bits"] == 0
     assert figures["dout_pulses_before_read"] == 1
+    assert figures["first_read_errors"] == 0
+
+
+def test_wake_first_reads_two_words(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "wake_first", "wake_waves_good.txt")
+    assert figures["first_read_errors"] == 0
+    assert figures["t_wake_ns"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["lost_bits"] == 0
+
+
+def test_wake_first_edge_from_sleep_fall(tmp_path, monkeypatch, capsys):
+    figures = run(tmp_path, monkeypatch, capsys, "wake", "wake_waves_good.txt")
+    sleep_fall, first_edge = 15.05, 20.05
+    assert figures["t_first_edge_ns"] == pytest.approx(first_edge - sleep_fall, abs=1e-3)
+
+
+def test_wake_first_access_lost(tmp_path, monkeypatch, capsys):
+    # the first edge starts no access: DOUT stays low through the first read and wl0,
+    # the first read's wordline, never rises
+    text = (CASES / "wake_waves_good.txt").read_text().splitlines()
+    names = text[0].split()
+    douts = [names.index(f"v(dout{bit})") for bit in range(16)]
+    wordline = names.index("v(xm.wl0)")
+    rows = [text[0]]
+    for line in text[1:]:
+        fields = line.split()
+        if float(fields[0]) < 30e-9:
+            for column in douts:
+                fields[column] = "0"
+        fields[wordline] = "0"
+        rows.append(" ".join(fields))
+    (tmp_path / "wake_waves.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    readout.main(["wake"])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(figures["first_read_errors"]) == 8
+    assert float(figures["lost_bits"]) == 8
+    assert "t_wl_ns" not in figures
+    assert "wordline never rose" in captured.err
+    assert float(figures["t_wake_ns"]) > 10
 
 
 def test_wake_lost_bit(tmp_path, monkeypatch, capsys):
@@ -118,3 +159,18 @@ def test_garbled_input_fails(tmp_path, monkeypatch, case, bench, old, new, messa
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SweepError, match=message):
         readout.main([bench])
+
+
+# -----------------------------------------------------------------------------
+# tWAKE of the datasheet is the first edge of the wake decks
+# -----------------------------------------------------------------------------
+
+def test_wake_decks_take_the_datasheet_twake():
+    root = Path(__file__).parent.parent
+    lines = (root / "doc" / "datasheet.rst").read_text().splitlines()
+    row = lines.index("   * - tWAKE")
+    value = lines[row + 2].strip()
+    assert value.startswith("- ") and value.endswith(" ns"), value
+    assert float(value[2:-3]) == pattern.TWAKE_NS
+    for deck in ("wake.sp", "wake_first.sp"):
+        assert f".param twake = {pattern.TWAKE_NS:g}" in (root / "benches" / deck).read_text()

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench_spice import RULE, Wave, wrap  # noqa: E402
-from gislatch.pattern import BITS, SEQUENCES, WORDS  # noqa: E402
+from gislatch.pattern import BITS, SEQUENCES, TWAKE_NS, WORDS  # noqa: E402
 from gislatch.wake_timing import COLUMNS as TIMING_COLUMNS  # noqa: E402
 from gislatch.wake_timing import SEQUENCE as TIMING  # noqa: E402
 
@@ -18,6 +18,7 @@ TITLES = {
     "sleep": "sleep current, checkerboard stored",
     "sleep_ones": "sleep current, all ones stored",
     "wake": "wake from the settled sleep state and read back",
+    "wake_first": "wake from the settled sleep state, the first two reads",
     "sleep_timing": "SLEEP against a write, then wake and read back",
 }
 INPUTS = (["clk", "en", "we"] + [f"addr{bit}" for bit in range(4)]
@@ -51,7 +52,7 @@ def preload(words):
 
 def header(name, sequence):
     options = [f".option reltol={sequence.reltol:g} method=gear"]
-    if name == "wake":
+    if name.startswith("wake"):
         options = ["* A 1 pS shunt on every node lets the operating point converge at",
                    "* ss_cold, where the collapsed VDDP leaves nodes with no conductance.",
                    "* Trap, because gear stopped at tt with 'timestep too small' at node",
@@ -105,7 +106,7 @@ def saved(name):
     if name == "sleep_timing":
         return list(TIMING_COLUMNS)
     common = ["v(clk)", "v(sleep)", "v(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
-    if name == "wake":
+    if name.startswith("wake"):
         return common + ["v(xm.vdda)", "v(xm.vddp)", "v(xm.iso_n)", "v(xm.gclk)", "v(xm.wl0)"]
     cells = [f"v(xm.xcore.xarray_xc{row}_{column}_q)" for row in range(WORDS) for column in range(BITS)]
     return (common + ["i(vsup)", "i(vwsup)", "v(vwwl)", "v(xm.vdda)", "v(xm.vddp)", "v(xm.vnw)"]
@@ -144,8 +145,10 @@ def wake_waves(sequence, words):
     edge = sequence.edge_ns
     half = sequence.period_ns / 2
     waves = {pin: Wave(0, edge) for pin in INPUTS}
-    waves["sleep"] = Wave(1, edge)
-    waves["sleep"].set(sequence.sleep_fall_ns, 0)
+    # SLEEP falls twake before the first rising CLK edge
+    first_edge = sequence.edge(0)
+    waves["sleep"] = ["0n", "{vdd}", f"{{({first_edge:g} - twake)*1e-9}}", "{vdd}",
+                      f"{{({first_edge + edge:g} - twake)*1e-9}}", "0"]
 
     first = sequence.cycles[0]
     waves["en"] = Wave(1, edge)
@@ -168,14 +171,16 @@ def wake_waves(sequence, words):
     return waves
 
 
-def wake_deck():
-    sequence = SEQUENCES["wake"]
-    words = stored_words("wake")
-    out = header("wake", sequence)
+def wake_deck(name):
+    sequence = SEQUENCES[name]
+    words = stored_words(name)
+    out = header(name, sequence)
+    out += ["* SLEEP falling to the first rising CLK edge in ns, tWAKE of the datasheet",
+            f".param twake = {TWAKE_NS:g}", ""]
     out += drivers(wake_waves(sequence, words))
     out += preload(words)
     out.append("")
-    out += control("wake", "wake_waves.txt", sequence.stop_ns, sequence.tmax_ns)
+    out += control(name, f"{name}_waves.txt", sequence.stop_ns, sequence.tmax_ns)
     return "\n".join(out)
 
 
@@ -254,7 +259,8 @@ def main():
     folder = Path(parser.parse_args().out)
     (folder / "sleep.sp").write_text(sleep_deck("sleep"))
     (folder / "sleep_ones.sp").write_text(sleep_deck("sleep_ones"))
-    (folder / "wake.sp").write_text(wake_deck())
+    (folder / "wake.sp").write_text(wake_deck("wake"))
+    (folder / "wake_first.sp").write_text(wake_deck("wake_first"))
     (folder / "sleep_timing.sp").write_text(timing_deck())
 
 

@@ -101,7 +101,7 @@ give the cost of each run and the settings behind it.
 | Checkerboard then inverse, low-power mode at 0.7 V (stretch) | make pattern-0v7, commit e08fc17 | tt, ss_cold, ff_hot, fs_hot | 0 bit errors; sf_cold stalls at 4.270 us in cycle 42, with 0 bit errors in the 16 reads before it | 0 | schematic |
 | Read access, low-power mode (stretch) | pattern_lp | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.88, 16.19, 4.54, 10.54, 8.34 ns | at most 40 ns | extracted core |
 | Read access at 1.08 V | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.27, 4.22, 2.64, 3.29, 3.31 ns | at most 5 ns | extracted core |
-| Wake to first correct read | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 7.68, 9.15, 6.98, 8.34, 8.37 ns | at most 20 ns | extracted core |
+| Wake to first correct read, first edge at tWAKE (`signoff sim` of wake) | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 9.68, 11.14, 8.98, 10.34, 10.37 ns | at most 20 ns | extracted core |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | extracted core |
 | Sleep current, checkerboard stored | sleep | ff_hot | 0.705 uA | at most 1 uA | extracted core |
 | Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
@@ -110,13 +110,14 @@ give the cost of each run and the settings behind it.
 | Inputs changing 0.15 ns after CLK, one-cycle EN pulses and back-to-back accesses | hold_fast, hold_lp | ss_cold, ff_hot | 0 bit errors | 0 | extracted core |
 | Latch enable after the slowest data column, 40 samples | read_path | ss_cold, sf_cold | at least 0.42 ns fast, 1.09 ns low-power | at least 0 ns | extracted column and sense, extracted wire loads on a slice of cells |
 | DOUT rises between wake and the first read | wake | every corner | 0 | 0 | extracted core |
+| Read at the first CLK edge, tWAKE (7 ns) after SLEEP falls (`signoff sim` of wake_first) | wake_first | ss_cold at 85 C | 0 bit errors | 0 | extracted core |
 | DOUT edge faults in the access bench at 1.08 V | access | every corner | 0 | 0 | extracted core |
 | SLEEP 0.5 to 4 ns after a write edge, and falling while CLK is high | sleep_timing | fs_hot | 0 lost bits, no early wordline | 0 | extracted core |
 | Highest unselected wordline at power-up, either rail order and mode | powerup | ss_cold, ff_hot | 40.93 to 79.19 mV | at most 100 mV | schematic |
 | Model against one transistor read, access at 1.08 V (design notes 12.3) | model | tt, ss_cold, ff_hot, sf_cold, fs_hot | 8.72, 9.03, 7.65, 8.68, 7.80% | at most 15% | model against extracted core |
 | Checkerboard then inverse at 0.7 V, low-power mode (stretch, design notes 3.6) | model_pattern | every corner | 0 bit errors | 0 | model from block runs at 0.7 V |
 | Model against one transistor read, access at 0.7 V (design notes 3.6) | model_pattern | tt, ss_cold, ff_hot, sf_cold, fs_hot | 5.5, 7.2, 2.8, 5.2, 6.0% | at most 15% | model against extracted core |
-| Sequencer testbench around the model, both modes, sleep and wake (design notes 13.1) | sequencer_bench | none (typical Liberty delays) | 0 of 8,015 checks failed | 0 | gate netlist, Verilator |
+| Sequencer testbench around the model, both modes, sleep and wake (design notes 13.1) | sequencer_bench | none (typical Liberty delays) | 0 of 8,017 checks failed | 0 | gate netlist, Verilator |
 | Sequencer outputs unknown under and after reset (design notes 13.2) | sequencer_reset | none | 0 bits in 5,005 samples | 0 | gate netlist, Icarus |
 | Sequencer setup and hold slack, routed, 5% derate (design notes 13.4) | sequencer_flow | slow and fast Liberty | setup 0.000 ns (EN borrows through the enable latch), hold 0.179 ns | at least 0 ns | routed block |
 | Sequencer routing violations | sequencer_flow | | 0 | 0 | routed block |
