@@ -221,7 +221,8 @@ SLEEP passes a latch that is open while CLK is low, so SLEEP must change only wh
 low, and at least one cycle after the last access. In sleep the clock is gated, the rows are
 isolated with every wordline low and every loop gate closed, header P is off and VDDP collapses,
 and header A is off, so the array is held by the diode-connected clamp at about 0.93 V (ff_hot).
-DOUT is driven low.
+DOUT is driven low. The sleep current is given with VWWL at 1.32 V. A lower VWWL raises it, and
+with VWWL at 1.08 V and VDD at 1.32 V at ff and 85 C it exceeds 1 uA.
 
 When SLEEP falls (CLK low and stopped), both headers turn on, VDDP ramps, the sequencer leaves
 reset, and isolation is released. The first access may start at the first rising CLK edge that
@@ -281,7 +282,9 @@ or less. A host that drives the inputs from flip-flops on the same clock meets t
 0.15 ns after its edge. EN also passes the enable latch of the clock gate, which must settle
 before the clock rises at the gate. In fast mode that sets the setup of EN to 0.60 ns (sequencer
 flow, slow Liberty at 125 C). In low-power mode the latch path is not timed, and the figure given
-is the registers' own.
+is the registers' own. Each setup figure holds with the input kept until the next cycle, and each
+hold figure with the input set a cycle ahead. An input valid only from tSU before to tH after the
+edge fails at ss_cold in both modes (every access lost).
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +467,7 @@ the lowest sample.
      - at most 1 uA
      - - / - / 0.705 uA / - / -
      - extracted core
-     - ff_hot only, 0.672 uA from VDD and 0.033 uA from VWWL
+     - ff_hot only, with VWWL at 1.32 V: 0.672 uA from VDD and 0.033 uA from VWWL
    * - Active power, 1.2 V, 100 MHz, alternating read and write (power)
      - at most 0.5 mW
      - 0.291 mW / - / - / - / -
@@ -660,9 +663,10 @@ the supply at 1.98 ns, the replica bitline at 2.10 ns, le at 2.60 ns and DOUT at
 
    Fast-mode read of a 0, tt, VDD 1.08 V.
 
-The sleep current at ff_hot and 1.32 V with a checkerboard stored is 0.705 uA (sleep bench, CI of
-commit 426db37). Of it 504 nA flows into VDDA through header A and the clamp, 89 nA through header
-P, 78 nA into the always-on logic and 33 nA from VWWL. VDDA settles at 0.934 V and VDDP at 0.028 V.
+The sleep current at ff_hot and 1.32 V, with VWWL at 1.32 V and a checkerboard stored, is 0.705 uA
+(sleep bench, CI of commit 426db37). Of it 504 nA flows into VDDA through header A and the clamp,
+89 nA through header P, 78 nA into the always-on logic and 33 nA from VWWL. VDDA settles at
+0.934 V and VDDP at 0.028 V.
 
 .. figure:: sleep_current.png
    :width: 70%

@@ -396,6 +396,12 @@ the crossings of the specification's ranges. The table gives what these runs fou
      - high
      - tWAKE is 7 ns.
      - wake_first_read_ss_hot in CI.
+   * - K7
+     - Inputs valid only tSU before to tH after the edge lose every access at ss_cold; sleep
+       current exceeds 1 uA at ff, 85 C, VWWL 1.08 V.
+     - medium
+     - Datasheet and README state both.
+     - Documents only, not run.
 
 7. Findings of the drawn core
 =============================

@@ -43,7 +43,9 @@ include the clock gate in gl_power and the input delay in gl_input.
 
 The table gives the setup and hold of EN, WE, ADDR and DIN at the CLK pin, the worst over the five
 corners (pin_timing bench, schematic, design notes section 10). The hold is resolved to 60 ps, so
-0.06 ns can stand for an actual hold of 0 ns or less.
+0.06 ns can stand for an actual hold of 0 ns or less. Each setup figure holds with the input kept
+until the next cycle, and each hold figure with the input set a cycle ahead. An input valid only
+from tSU before to tH after the edge fails at ss_cold in both modes (every access lost).
 
 | Mode | Setup | Setup of EN | Hold |
 |---|---|---|---|
@@ -103,7 +105,7 @@ give the cost of each run and the settings behind it.
 | Read access at 1.08 V | access | tt, ss_cold, ff_hot, sf_cold, fs_hot | 3.27, 4.22, 2.64, 3.29, 3.31 ns | at most 5 ns | extracted core |
 | Wake to first correct read, first edge at tWAKE (`signoff sim` of wake) | wake | tt, ss_cold, ff_hot, sf_cold, fs_hot | 9.68, 11.14, 8.98, 10.34, 10.37 ns | at most 20 ns | extracted core |
 | Bits lost over sleep and wake | wake | every corner | 0 | 0 | extracted core |
-| Sleep current, checkerboard stored | sleep | ff_hot | 0.705 uA | at most 1 uA | extracted core |
+| Sleep current, checkerboard stored, with VWWL at 1.32 V | sleep | ff_hot | 0.705 uA | at most 1 uA | extracted core |
 | Sleep current, all ones stored (outside CI, before the clock gate was resized) | sleep_ones | ff_hot | 0.522 uA | for reference | schematic |
 | Active power, alternating read and write | power | tt | 0.291 mW | at most 0.5 mW | extracted core |
 | N-well to VWWL in low-power mode, four rail extremes | well_switch | ss_cold, ff_hot | under 0.01 mV | at most 50 mV | schematic |
