@@ -161,12 +161,14 @@ comes too soon after the release falls in the reset recovery of the sequencer's 
 starts no access: with the edge at 4.75 ns the first read returned 0x0000 (8 bit errors) and the
 second read was right (wake_first bench, ss_cold at 85 C). In these runs an edge 0.36 ns or less
 after the release started no access, and one 0.47 ns or more after it read right. Over 10
-fixed-seed mismatch samples at that corner, with all ones stored in word 6 and read first, iso_n
-rose 4.17 to 5.00 ns after SLEEP fell (mean 4.59 ns, sigma 0.26 ns), and 5 of the 10 samples lost
-the first read with the edge at 5 ns. The circuit is unchanged. tWAKE is now 7 ns, 1.2 ns past
-the mean plus 3 sigma of the release (5.36 ns) and the 0.47 ns that the nominal run needed after
-it; at 7 ns all 10 samples read right, iso_n rising at least 2.03 ns before the edge. The wake decks take their first edge at
-tWAKE, and the project row wake_first_read_ss_hot holds the first read at ss and 85 C (section 6).
+fixed-seed mismatch samples at that corner (by hand, in an uncommitted copy of the wake deck with
+all ones stored in word 6 and words 6 to 9 read, schematic with gl_core extracted), iso_n rose 4.17
+to 5.00 ns after SLEEP fell (mean 4.59 ns, sigma 0.26 ns), and 5 of the 10 samples lost the first
+read with the edge at 5 ns. The circuit is unchanged. tWAKE is now 7 ns, 1.2 ns past the mean
+plus 3 sigma of the release (5.36 ns) and the 0.47 ns that the nominal run needed after it; at
+7 ns all 10 samples of the same copy read right, iso_n rising at least 2.03 ns before the edge.
+The wake decks take their first edge at tWAKE, and the project row wake_first_read_ss_hot holds
+the first read at ss and 85 C (section 6).
 
 3. Simulation cost
 ==================
